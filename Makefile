@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------
+# Makefile  build, characterise and sign off wavcdr
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup tables sizes test unit signoff main clean
+
+all: sizes
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+tables:
+	$(PYTHON) sizing/gmid_sweep.py --out sizing/tables --jobs 4
+
+sizes:
+	@for script in sizing/size_*.py; do \
+	  echo "== $$script"; $(PYTHON) $$script || exit 1; \
+	done
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+test: setup sizes unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# ----------------------------------------------------------------------
+# Main job: whole loop at tt with its plot
+# ----------------------------------------------------------------------
+main: setup
+	$(SIGNOFF) sim signoff/wavcdr.toml loop --corner tt
+	$(PYTHON) benches/plot_lock.py build/signoff/wavcdr.sim.loop/spec/loop/tt/main.txt doc/lock_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,360 @@
+# ----------------------------------------------------------------------
+# cdr_bench.py  whole-macro ngspice runs for the loop benches
+# ----------------------------------------------------------------------
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasurementError  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.prbs import prbs7  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
+
+UI = 1e-9
+EDGE = 60e-12
+MCML_SWING = 0.3
+
+# parents of the leaf cells, in dependency order
+PARENTS = ["vco", "qrate", "wavcdr"]
+
+
+class BenchError(Exception):
+    """A simulation that failed or left no usable output."""
+
+
+# ----------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set; run this bench through signoff")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.exists():
+                raise BenchError(f"{path} is missing")
+
+    def preamble(self):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in PARENTS]
+        lines.append(".options method=gear reltol=1e-3")
+        return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------
+def pwl(points):
+    text = " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in points)
+    return f"pwl({text})"
+
+
+def data_points(bits, start, high, low, edge=EDGE):
+    """Piecewise-linear data waveform, transitions centred at start + n UI."""
+    level = high if bits[0] else low
+    points = [(0.0, level)]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        centre = start + index * UI
+        new = high if bits[index] else low
+        points.append((centre - edge / 2, level))
+        points.append((centre + edge / 2, new))
+        level = new
+    return points
+
+
+def data_sources(corner, bits, start):
+    """Differential MCML-level PRBS data through two 50 ohm sources."""
+    high, low = corner.vdd, corner.vdd - MCML_SWING
+    positive = pwl(data_points(bits, start, high, low))
+    negative = pwl(data_points(1 - np.asarray(bits), start, high, low))
+    return "\n".join([
+        f"vdp dsp 0 {positive}",
+        f"vdn dsn 0 {negative}",
+        "rdp dsp din_p 50",
+        "rdn dsn din_n 50",
+    ])
+
+
+def supply(corner, ripple=None):
+    """Supply through the bond wire: 0.2 ohm and 1 nH, 1 pF at the pin."""
+    if ripple is None:
+        source = f"vsup vext 0 {corner.vdd}"
+    else:
+        amplitude, frequency, edge = ripple
+        period = 1 / frequency
+        low, high = corner.vdd - amplitude / 2, corner.vdd + amplitude / 2
+        source = (f"vsup vext 0 pulse({low} {high} 0 {edge} {edge} "
+                  f"{period / 2 - edge} {period})")
+    return "\n".join([
+        source,
+        "rbond vext vbond 0.2",
+        "lbond vbond vdd 1n",
+        "cpin vdd 0 1p",
+    ])
+
+
+def cmos_step(name, node, start_level, end_level, when, edge=100e-12):
+    points = [(0.0, start_level), (when, start_level), (when + edge, end_level)]
+    return f"v{name} {name}_src 0 {pwl(points)}\nr{name} {name}_src {node} 50"
+
+
+def macro(outputs_load=50e-15):
+    return "\n".join([
+        "xdut vdd 0 din_p din_n en test_en vctrl_force rclk rdata clk_q data_q wavcdr",
+        f"crclk rclk 0 {outputs_load}",
+        f"crdata rdata 0 {outputs_load}",
+        "cclkq clk_q 0 10f",
+        "cdataq data_q 0 10f",
+    ])
+
+
+# ----------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------
+def run(corner, name, netlist, control):
+    """Write and run one deck in the corner's folder; return the folder."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (corner.folder / ".spiceinit").write_text(kit.read_text())
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {name} at {corner.name}",
+        corner.preamble(),
+        netlist,
+        ".control",
+        "set num_threads=1",
+        control,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    log = corner.folder / f"{name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text and "simulation(s) aborted" in text:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+    if "timestep too small" in text:
+        raise BenchError(f"ngspice stopped with 'timestep too small' on {deck}; see {log}")
+    return corner.folder
+
+
+def ring_frequency(time, clock_p, clock_n, start, stop):
+    """Mean ring frequency from the differential rising crossings in a window."""
+    edges = crossings(time, clock_p - clock_n, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 4:
+        raise MeasurementError(f"only {edges.size} ring edges between {start:.3g} and {stop:.3g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def report(name, value, digits=4):
+    """One figure line for signoff."""
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------
+# Trim through the test path
+# ----------------------------------------------------------------------
+# The control node starts at the forced value from the operating point, so
+# no run waits for C1 to charge through the force switch.
+EN_RISE = 3e-9
+RELEASE = 30e-9
+DATA_START = 0.3e-9        # first data transition centre, fixed start phase
+SWEEP_STOP = 25e-9
+CHECK_WINDOW = 12e-9
+FORCE_IMPEDANCE = 100
+
+
+def sweep(corner, levels):
+    """Free-running ring frequency at each forced control voltage, one run each."""
+    high, low = corner.vdd, corner.vdd - MCML_SWING
+    netlist = "\n".join([
+        f".param vforce={levels[0]:.5f}",
+        supply(corner),
+        macro(),
+        f"vdp dsp 0 {high}\nrdp dsp din_p 50",
+        f"vdn dsn 0 {low}\nrdn dsn din_n 50",
+        cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
+        f"vtest test_en 0 {corner.vdd}",
+        "vforce force_src 0 {vforce}",
+        f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
+    ])
+    steps = ["save xdut.ckp xdut.ckn xdut.vctrl"]
+    for index, level in enumerate(levels):
+        if index:
+            steps += [f"alterparam vforce={level:.5f}", "reset"]
+        steps += [f"tran 10p {SWEEP_STOP:.4g}",
+                  f"wrdata sweep_{index}.txt v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl)"]
+    name = f"sweep{len(list(corner.folder.glob('sweep*.sp')))}"
+    folder = run(corner, name, netlist, "\n".join(steps))
+    result = []
+    for index in range(len(levels)):
+        wave = read_wrdata(folder / f"sweep_{index}.txt", ["ckp", "ckn", "vctrl"])
+        frequency = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], SWEEP_STOP - CHECK_WINDOW, SWEEP_STOP)
+        vctrl = float(np.mean(wave["vctrl"][wave["time"] >= SWEEP_STOP - CHECK_WINDOW]))
+        result.append((vctrl, frequency))
+        note(f"sweep: vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
+    return result
+
+
+def solve(points, target):
+    """Control voltage and slope for the target frequency from swept points."""
+    points = sorted(points)
+    voltages = np.array([p[0] for p in points])
+    frequencies = np.array([p[1] for p in points])
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("ring frequency does not rise with the control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasurementError(f"{target / 1e9:.4f} GHz is outside the swept "
+                               f"{frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz")
+    above = int(np.searchsorted(frequencies, target))
+    pick = slice(max(0, above - 2), min(len(points), above + 1))
+    fit = np.polyfit(voltages[pick], frequencies[pick] - target, min(2, len(voltages[pick]) - 1))
+    low, high = voltages[max(0, above - 1)], voltages[min(len(points) - 1, above)]
+    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and low - 1e-3 <= r.real <= high + 1e-3]
+    if not roots:
+        raise MeasurementError("no control voltage in the swept range gives the target frequency")
+    return float(roots[0]), float(np.polyval(np.polyder(fit), roots[0]))
+
+
+def trim(corner, offset):
+    """Forced control voltage that puts the ring at (1 + offset) times the data rate."""
+    middle = corner.vdd / 2
+    points = sweep(corner, [middle - 0.15, middle, middle + 0.15])
+    target = (1 + offset) / UI
+    frequencies = sorted(p[1] for p in points)
+    if not frequencies[0] <= target <= frequencies[-1]:
+        points += sweep(corner, [0.3, corner.vdd - 0.3])
+    return solve(points, target)
+
+
+# ----------------------------------------------------------------------
+# Loop run
+# ----------------------------------------------------------------------
+WAVE_NAMES = ["rclk", "rdata", "vdd", "idd", "ckp", "ckn", "vctrl"]
+
+
+def loop_run(corner, name, vforce, bits, stop, ripple=None, extra_nodes=()):
+    """Ring from rest, forced until RELEASE, then the closed loop on PRBS data."""
+    netlist = "\n".join([
+        supply(corner, ripple),
+        macro(),
+        data_sources(corner, bits, DATA_START),
+        cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
+        cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE),
+        f"vforce force_src 0 {vforce:.5f}",
+        f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
+    ])
+    extra = " ".join(f"v({node})" for node in extra_nodes)
+    control = "\n".join([
+        "save rclk rdata vdd xdut.ckp xdut.ckn xdut.vctrl lbond#branch " + " ".join(extra_nodes),
+        f"tran 5p {stop:.5g} 0 20p",
+        f"wrdata {name}.txt v(rclk) v(rdata) v(vdd) i(lbond) v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl) {extra}",
+    ])
+    folder = run(corner, name, netlist, control)
+    return read_wrdata(folder / f"{name}.txt", WAVE_NAMES + [n.replace(".", "_") for n in extra_nodes])
+
+
+def trimmed_run(corner, offset, bits, stop, retrims=2, tolerance=0.0002, **options):
+    """Trim, run, and retrim from the check window until the free-running offset fits."""
+    vforce, slope = trim(corner, offset)
+    note(f"trim: vctrl_force {vforce:.4f} V, KVCO {slope / 1e9:.3f} GHz/V")
+    for attempt in range(retrims + 1):
+        wave = loop_run(corner, "main", vforce, bits, stop, **options)
+        free = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], RELEASE - CHECK_WINDOW, RELEASE)
+        measured = free * UI - 1
+        note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
+        if abs(measured - offset) <= tolerance:
+            return wave, {"vforce": vforce, "kvco": slope, "free_offset": measured}
+        vforce += ((1 + offset) / UI - free) / slope
+    raise MeasurementError(f"free-running offset {measured * 100:.3f} % after {retrims} retrims")
+
+
+def cpu_seconds():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ----------------------------------------------------------------------
+# Proportional step
+# ----------------------------------------------------------------------
+def proportional_step(corner, vctrl, kvco, frequency=1 / UI):
+    """d = KVCO x Ip x R1 / f from the pump and filter simulated at this corner.
+
+    The pump runs from the real bias and converter with the control node held
+    at the lock voltage; R1 is the real part of the filter's impedance at
+    50 MHz, where C1 is nearly a short and C2 nearly open.
+    """
+    high, low = corner.vdd, corner.vdd - MCML_SWING
+    netlist = "\n".join([
+        ".param up=0 down=0",
+        f"vsup vdd 0 {corner.vdd}",
+        "xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias",
+        "xmb ib_mcml ib_mcml 0 0 sg13_lv_nmos w=2u l=1u",
+        "xmr ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u",
+        "xmp ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u",
+        "xv2i vctrl ib_conv vtn vtp vdd 0 v2i",
+        "xpump upp upn dnp dnn vtn vtp vctrl test_en vdd 0 pump",
+        f"vhold vctrl 0 {vctrl:.5f}",
+        "vtest test_en 0 0",
+        f"vupp upp_s 0 {{{high} - {MCML_SWING}*(1-up)}}",
+        f"vupn upn_s 0 {{{high} - {MCML_SWING}*up}}",
+        f"vdnp dnp_s 0 {{{high} - {MCML_SWING}*(1-down)}}",
+        f"vdnn dnn_s 0 {{{high} - {MCML_SWING}*down}}",
+        "rupp upp_s upp 50", "rupn upn_s upn 50", "rdnp dnp_s dnp 50", "rdnn dnn_s dnn 50",
+        "xfilter lf 0 loop_filter",
+        "iac 0 lf dc 0 ac 1",
+        "rdc lf 0 1g",
+    ])
+    steps = ["save vhold#branch lf"]
+    for name, up, down in (("neither", 0, 0), ("up", 1, 0), ("down", 0, 1)):
+        steps += [f"alterparam up={up}", f"alterparam down={down}", "reset",
+                  "tran 50p 20n", f"meas tran i_{name} avg i(vhold) from=10n to=20n",
+                  f"echo \"pump_{name} $&i_{name}\""]
+    steps += ["ac lin 1 50meg 50meg", "let r1 = real(v(lf))", "echo \"filter_r1 $&r1\""]
+    run(corner, "step", netlist, "\n".join(steps))
+    values = {}
+    for line in (corner.folder / "step.log").read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("pump_neither", "pump_up", "pump_down", "filter_r1"):
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasurementError(f"step deck printed {line!r}")
+    if len(values) != 4:
+        raise MeasurementError(f"step deck gave only {sorted(values)}")
+    # current out of vhold's positive node is what the pump pushes into vctrl
+    up = values["pump_up"] - values["pump_neither"]
+    down = values["pump_neither"] - values["pump_down"]
+    if up <= 0 or down <= 0:
+        raise MeasurementError(f"pump currents have the wrong sign: up {up:.3g} A, down {down:.3g} A")
+    r1 = values["filter_r1"]
+    ip = (up + down) / 2
+    return {"ip_up_ua": up * 1e6, "ip_down_ua": down * 1e6, "r1_ohm": r1,
+            "leak_na": abs(values["pump_neither"]) * 1e9,
+            "d_pct": kvco * ip * r1 / frequency * 100}

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# loop.py  whole-loop lock, retiming, jitter and power
+# ----------------------------------------------------------------------
+import sys
+
+import numpy as np
+
+import cdr_bench as bench
+from cdr_bench import DATA_START, RELEASE, UI, BenchError, Corner, MeasurementError, note, report
+from measure.bits import align, errors
+from measure.clock import edge_index, jitter_pp, lock, phase_ui
+from measure.edges import bits_at, crossings
+from measure.power import mean_power
+from measure.prbs import prbs7
+
+RATE_OFFSET = -0.002       # ring below the data rate at release
+AFTER_RELEASE_UI = 460
+
+
+def measure_run(corner, wave, bits):
+    time = wave["time"]
+    half = corner.vdd / 2
+    edges = crossings(time, wave["rclk"], half, "rise")
+    edges = edges[edges > RELEASE - 20 * UI]
+
+    acquired = lock(edges, UI, DATA_START, RELEASE)
+    after = edges[edges >= RELEASE]
+    final = after[-150:]
+
+    locked = edges[edges >= acquired["lock_time"]]
+    index = edge_index(locked, UI, DATA_START)
+    received = bits_at(time, wave["rdata"], half, locked)
+    latency = align(received[-150:], index[-150:], bits)
+    window = locked < acquired["lock_time"] + 50 * UI
+    note(f"pattern latency {latency} bits, final phase {acquired['final_phase_ui']:.3f} UI")
+    return {
+        "lock_ui": acquired["lock_ui"],
+        "lock_errors": errors(received[window], index[window], bits, latency),
+        "retime_errors": errors(received, index, bits, latency),
+        "jitter_pp_ps": jitter_pp(final, UI, DATA_START) * 1e12,
+        "power_mw": mean_power(time, wave["vdd"], wave["idd"], final[0], final[-1]) * 1e3,
+        "vctrl_lock_v": float(np.mean(np.interp(final, time, wave["vctrl"]))),
+        "start_phase_ui": float(phase_ui(after[:2], UI, DATA_START)[0]),
+    }
+
+
+def main():
+    corner = Corner()
+    bits = prbs7(int(RELEASE / UI) + AFTER_RELEASE_UI + 20)
+    stop = RELEASE + AFTER_RELEASE_UI * UI
+    wave, trim = bench.trimmed_run(corner, RATE_OFFSET, bits, stop)
+    result = measure_run(corner, wave, bits)
+    step = bench.proportional_step(corner, result["vctrl_lock_v"], trim["kvco"])
+    for name, value in result.items():
+        report(name, value)
+    for name in ("d_pct", "ip_up_ua", "ip_down_ua", "r1_ohm"):
+        report(name, step[name])
+    report("free_offset_pct", trim["free_offset"] * 100)
+    report("kvco_ghz_per_v", trim["kvco"] / 1e9)
+    report("cpu_s", bench.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,199 @@
+pd bench: decision point and 10 ps resolution of the phase detector
+* ----------------------------------------------------------------------
+* pd.sp  phase detector decision point and resolution
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------
+.param vhi  = {vdd}
+.param vlo  = {0.75*vdd}
+.param tdel = 0
+.param tedge = 60p
+.param tck   = 40p
+
+vdd   vdd  0 {vdd}
+xbias vdd  0 ib_mcml ib_ring ib_conv ib_pump bias
+xmb   ib_mcml vbn vdd 0 mcml_bias
+
+* other bias outputs into their consumers' diodes
+xdr   ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u
+xdp   ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u
+
+* ----------------------------------------------------------------------
+* Clock, 1 GHz, rising crossings at whole nanoseconds
+* ----------------------------------------------------------------------
+vckp  ckps 0 pulse({vlo} {vhi} {1n-tck/2} {tck} {tck} {500p-tck} 1n)
+vckn  ckns 0 pulse({vhi} {vlo} {1n-tck/2} {tck} {tck} {500p-tck} 1n)
+rckp  ckps ckp 50
+rckn  ckns ckn 50
+
+* ----------------------------------------------------------------------
+* Data, edges tdel after the clock's rising crossings at 2, 4, 6, 8 ns
+* ----------------------------------------------------------------------
+.param t2 = {2n+tdel-tedge/2}
+.param t4 = {4n+tdel-tedge/2}
+.param t6 = {6n+tdel-tedge/2}
+.param t8 = {8n+tdel-tedge/2}
+vdp   dps  0 pwl(0 {vlo} {t2} {vlo} {t2+tedge} {vhi} {t4} {vhi} {t4+tedge} {vlo}
++                {t6} {vlo} {t6+tedge} {vhi} {t8} {vhi} {t8+tedge} {vlo})
+vdn   dns  0 pwl(0 {vhi} {t2} {vhi} {t2+tedge} {vlo} {t4} {vlo} {t4+tedge} {vhi}
++                {t6} {vhi} {t6+tedge} {vlo} {t8} {vlo} {t8+tedge} {vhi})
+rdp   dps  dp 50
+rdn   dns  dn 50
+
+* ----------------------------------------------------------------------
+* Detector and its loads
+* ----------------------------------------------------------------------
+xpd   dp dn ckp ckn upp upn dnp dnn rdp rdn vbn vdd 0 pd
+
+* pump, its converter bias and the filter, held at mid-window
+xpump upp upn dnp dnn vtn vtp vctrl ten vdd 0 pump
+xv2i  vctrl ib_conv vtn vtp vdd 0 v2i
+xfilt vctrl 0 loop_filter
+rhold vctrl vmid 1k
+vmid  vmid 0 {vdd/2}
+vten  ten  0 0
+xwu1  upp 0 cparasitic c=5f
+xwu2  upn 0 cparasitic c=5f
+xwd1  dnp 0 cparasitic c=5f
+xwd2  dnn 0 cparasitic c=5f
+
+* retimed data to the rdata buffer and the quarter-rate interface
+xrc1  rdp rdn rdo1 vbn vdd 0 mcml2cmos
+xrc2  rdp rdn rdo2 vbn vdd 0 mcml2cmos
+xco1  rdo1 0 cparasitic c=10f
+xco2  rdo2 0 cparasitic c=10f
+xwr1  rdp 0 cparasitic c=10f
+xwr2  rdn 0 cparasitic c=10f
+
+.control
+set num_threads=1
+save v(ckp) v(ckn) v(dp) v(dn) v(upp) v(upn) v(dnp) v(dnn) v(xpd.x) v(xpd.xn)
+
+* decision of one transition at 2 ns, the sign of its net up minus down
+* on-time
+set lo = -80e-12
+set hi = 80e-12
+set fail = 0
+
+* endpoints, up for early data and down for late data
+foreach tend $lo $hi
+  alterparam tdel = $tend
+  reset
+  tran 5p 3.6n
+  let tstop = time[length(time)-1]
+  if tstop < 3.59e-9
+    set fail = 1
+  end
+  linearize v(upp) v(upn) v(dnp) v(dnn)
+  let win = (time ge 2e-9) * (time lt 3.6e-9)
+  let net = mean(win * ((v(upp) gt v(upn)) - (v(dnp) gt v(dnn)))) * length(time) * 5e-12
+  set net = $&net
+  if $tend < 0
+    if $net < 0.2e-9
+      set fail = 1
+    end
+  else
+    if $net > -0.2e-9
+      set fail = 1
+    end
+  end
+  destroy all
+end
+
+* bisection, 8 steps of 160 ps down to 0.6 ps
+set step = 0
+while $step < 8
+  let mid = ($lo + $hi) / 2
+  set mid = $&mid
+  alterparam tdel = $mid
+  reset
+  tran 5p 3.6n
+  let tstop = time[length(time)-1]
+  if tstop < 3.59e-9
+    set fail = 1
+  end
+  linearize v(upp) v(upn) v(dnp) v(dnn)
+  let win = (time ge 2e-9) * (time lt 3.6e-9)
+  let net = mean(win * ((v(upp) gt v(upn)) - (v(dnp) gt v(dnn)))) * length(time) * 5e-12
+  if net > 0
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  let next = $step + 1
+  set step = $&next
+  destroy all
+end
+let point = ($lo + $hi) / 2
+set point = $&point
+
+* ten picoseconds either side, four transitions each
+* A data edge before the decision point means the clock is late and must
+* give up only, an edge after it must give down only. A decision is
+* missing when its pulse is on for less than 0.1 ns, a fifth of the half
+* period, and wrong when the opposite pulse is on for 50 ps or more.
+set errors = 0
+set offset = 0
+foreach side -1 1
+  let tside = $point + $side * 10e-12
+  set tside = $&tside
+  alterparam tdel = $tside
+  reset
+  tran 5p 10n
+  let tstop = time[length(time)-1]
+  if tstop < 9.99e-9
+    set fail = 1
+  end
+
+  * decision point against the clock crossing at the pins, from the
+  * area under each normalised edge over 1.8 to 2.2 ns
+  linearize v(ckp) v(ckn) v(dp) v(dn) v(upp) v(upn) v(dnp) v(dnn) v(xpd.x) v(xpd.xn)
+  let ckd = v(ckp) - v(ckn)
+  let dd  = v(dp) - v(dn)
+  let win = (time ge 1.8e-9) * (time lt 2.2e-9)
+  let fc  = (ckd - ckd[360]) / (ckd[440] - ckd[360])
+  let fd  = (dd - dd[360]) / (dd[440] - dd[360])
+  let off = $offset + (mean(win * (fc - fd)) * length(time) * 5e-12 - $side * 10e-12) * 0.5e12
+  set offset = $&off
+
+  * static swing of the exclusive-or at 1.9 ns, once both flip-flops
+  * hold the same bit
+  if $side > 0
+    let sw = v(xpd.xn)[380] - v(xpd.x)[380]
+    set swing = $&sw
+  end
+
+  let upon = v(upp) gt v(upn)
+  let dnon = v(dnp) gt v(dnn)
+  foreach tk 2e-9 4e-9 6e-9 8e-9
+    let win = (time ge $tk) * (time lt $tk + 1.9e-9)
+    let tup = mean(win * upon) * length(time) * 5e-12
+    let tdn = mean(win * dnon) * length(time) * 5e-12
+    if $side < 0
+      let bad = (tup lt 0.1e-9) + (tdn ge 0.05e-9)
+    else
+      let bad = (tdn lt 0.1e-9) + (tup ge 0.05e-9)
+    end
+    let upps = tup * 1e12
+    let dnps = tdn * 1e12
+    echo "pd decision: side $side edge $tk up on $&upps ps, down on $&dnps ps"
+    let cnt = $errors + bad
+    set errors = $&cnt
+  end
+  destroy all
+end
+
+if $fail > 0
+  echo "pd bench: a run failed or an endpoint did not decide, no figures"
+else
+  let e = $errors
+  let o = $offset
+  let s = $swing
+  echo "errors_10ps = $&e"
+  echo "offset_ps = $&o"
+  echo "swing_v = $&s"
+end
+.endc
+.end

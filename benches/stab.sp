@@ -1,0 +1,114 @@
+stab bench: loop gain of the bias replica loops
+* ----------------------------------------------------------------------
+* stab.sp  phase margin of the replica bias loops
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Supply and reference
+* ----------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias
+xdr   ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u
+xdc   ib_conv ib_conv 0 0 sg13_lv_nmos w=2u l=1u
+xdp   ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u
+
+* ----------------------------------------------------------------------
+* MCML bias loop
+* ----------------------------------------------------------------------
+* The loop is opened at the amplifier's differential input: a small
+* current drives the reference input xmb.ref, and the loop gain is
+* T = v(sense) / (v(ref) - v(sense)). The pair answers only to the
+* difference of its inputs, so this is the return ratio at its gate.
+xmb   ib_mcml vbn vdd 0 mcml_bias
+iinj  0 xmb.ref dc 0 ac 1u
+
+* vbn load, forty unit tails in their gates and the bias wire
+vlo   inlo 0 {0.75*vdd}
+xl1   vdd inlo y1a y1b vbn vdd 0 mcml_buf
+xl2   vdd inlo y2a y2b vbn vdd 0 mcml_buf
+xl3   vdd inlo y3a y3b vbn vdd 0 mcml_buf
+xl4   vdd inlo y4a y4b vbn vdd 0 mcml_buf
+xl5   vdd inlo y5a y5b vbn vdd 0 mcml_buf
+xl6   vdd inlo y6a y6b vbn vdd 0 mcml_buf
+xl7   vdd inlo y7a y7b vbn vdd 0 mcml_buf
+xl8   vdd inlo y8a y8b vbn vdd 0 mcml_buf
+xl9   vdd inlo y9a y9b vbn vdd 0 mcml_buf
+xl10  vdd inlo y10a y10b vbn vdd 0 mcml_buf
+xl11  vdd inlo y11a y11b vbn vdd 0 mcml_buf
+xl12  vdd inlo y12a y12b vbn vdd 0 mcml_buf
+xl13  vdd inlo y13a y13b vbn vdd 0 mcml_buf
+xl14  vdd inlo y14a y14b vbn vdd 0 mcml_buf
+xl15  vdd inlo y15a y15b vbn vdd 0 mcml_buf
+xl16  vdd inlo y16a y16b vbn vdd 0 mcml_buf
+xl17  vdd inlo y17a y17b vbn vdd 0 mcml_buf
+xl18  vdd inlo y18a y18b vbn vdd 0 mcml_buf
+xl19  vdd inlo y19a y19b vbn vdd 0 mcml_buf
+xl20  vdd inlo y20a y20b vbn vdd 0 mcml_buf
+xl21  vdd inlo y21a y21b vbn vdd 0 mcml_buf
+xl22  vdd inlo y22a y22b vbn vdd 0 mcml_buf
+xl23  vdd inlo y23a y23b vbn vdd 0 mcml_buf
+xl24  vdd inlo y24a y24b vbn vdd 0 mcml_buf
+xl25  vdd inlo y25a y25b vbn vdd 0 mcml_buf
+xl26  vdd inlo y26a y26b vbn vdd 0 mcml_buf
+xl27  vdd inlo y27a y27b vbn vdd 0 mcml_buf
+xl28  vdd inlo y28a y28b vbn vdd 0 mcml_buf
+xl29  vdd inlo y29a y29b vbn vdd 0 mcml_buf
+xl30  vdd inlo y30a y30b vbn vdd 0 mcml_buf
+xl31  vdd inlo y31a y31b vbn vdd 0 mcml_buf
+xl32  vdd inlo y32a y32b vbn vdd 0 mcml_buf
+xl33  vdd inlo y33a y33b vbn vdd 0 mcml_buf
+xl34  vdd inlo y34a y34b vbn vdd 0 mcml_buf
+xl35  vdd inlo y35a y35b vbn vdd 0 mcml_buf
+xl36  vdd inlo y36a y36b vbn vdd 0 mcml_buf
+xl37  vdd inlo y37a y37b vbn vdd 0 mcml_buf
+xl38  vdd inlo y38a y38b vbn vdd 0 mcml_buf
+xl39  vdd inlo y39a y39b vbn vdd 0 mcml_buf
+xl40  vdd inlo y40a y40b vbn vdd 0 mcml_buf
+xwb   vbn 0 cparasitic c=50f
+
+* ----------------------------------------------------------------------
+* Ring bias loop
+* ----------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(xmb.sense) v(xmb.ref) v(vbn)
+ac dec 40 1k 10g
+
+* loop gain, its crossing of unity and the phase lag there
+let tl   = v(xmb.sense) / (v(xmb.ref) - v(xmb.sense))
+let gain = mag(tl)
+let lag  = (cph(tl)[0] - cph(tl)) * 180 / pi
+let npts = length(gain)
+let above = mean(gain gt 1) * npts
+set ok = 1
+if real(tl[0]) le 0
+  echo "stab: the MCML bias loop gain is not negative feedback at low frequency"
+  set ok = 0
+end
+if above lt 1 or above ge npts
+  echo "stab: the MCML bias loop gain does not cross unity"
+  set ok = 0
+end
+if $ok > 0
+  let k = above - 1
+  if gain[k] le 1 or gain[k+1] gt 1
+    echo "stab: the MCML bias loop gain crosses unity more than once"
+    set ok = 0
+  end
+end
+if $ok > 0
+  let g1 = db(gain[k])
+  let g2 = db(gain[k+1])
+  let frac = g1 / (g1 - g2)
+  let lagu = lag[k] + frac * (lag[k+1] - lag[k])
+  let pm = 180 - lagu
+  echo "mcml_pm_deg = $&pm"
+end
+
+* ----------------------------------------------------------------------
+* Ring bias loop
+* ----------------------------------------------------------------------
+
+.endc
+.end

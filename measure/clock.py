@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# clock.py  phase, lock time and jitter of a recovered clock
+# ----------------------------------------------------------------------
+import numpy as np
+
+from . import MeasurementError
+
+LOCK_BAND_UI = 0.15
+FINAL_WINDOW_UI = 150
+LATEST_LOCK_UI = 250
+ERROR_FREE_UI = 50
+
+
+def phase_ui(edges, ui, reference):
+    """Unwrapped phase of each clock edge against an ideal clock of period ui.
+
+    reference is the time of one ideal edge. Consecutive edges are assumed to
+    move by less than half a UI, so slips show as whole-UI steps.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two clock edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("clock edges are not in rising time order")
+    raw = (edges - reference) / ui
+    wrapped = raw - np.round(raw)
+    return np.unwrap(wrapped * 2 * np.pi) / (2 * np.pi)
+
+
+def edge_index(edges, ui, reference):
+    """Index of the ideal clock period that each edge belongs to."""
+    edges = np.asarray(edges, dtype=float)
+    return np.round((edges - reference) / ui - phase_ui(edges, ui, reference)).astype(int)
+
+
+def lock(edges, ui, reference, release, band=LOCK_BAND_UI, window=FINAL_WINDOW_UI,
+         latest=LATEST_LOCK_UI, margin=ERROR_FREE_UI):
+    """Lock time after release, in UI, and the final mean phase.
+
+    Lock is the first edge after which every edge stays within band of the
+    mean phase of the last window UI. The run must reach release + latest +
+    margin + window, so that the final window never overlaps an allowed
+    acquisition.
+    """
+    edges = np.asarray(edges, dtype=float)
+    after = edges[edges >= release]
+    if after.size < window + 1:
+        raise MeasurementError(f"only {after.size} clock edges after release")
+    span = (after[-1] - release) / ui
+    if span < latest + margin + window - 1:
+        raise MeasurementError(
+            f"run covers {span:.0f} UI after release, needs {latest + margin + window}")
+    phase = phase_ui(after, ui, reference)
+    final = float(np.mean(phase[-window:]))
+    outside = np.nonzero(np.abs(phase - final) > band)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first >= after.size - window:
+        raise MeasurementError("the clock leaves the lock band inside the final window")
+    return {"lock_ui": (after[first] - release) / ui, "lock_time": float(after[first]),
+            "final_phase_ui": final}
+
+
+def jitter_pp(edges, ui, reference, window=FINAL_WINDOW_UI):
+    """Peak-to-peak time interval error over the last window edges, in seconds."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < window:
+        raise MeasurementError(f"only {edges.size} clock edges, need {window}")
+    phase = phase_ui(edges, ui, reference)[-window:]
+    span = (edges[-1] - edges[-window]) / ui
+    if span > window + 1 or span < window - 2:
+        raise MeasurementError(f"last {window} edges span {span:.1f} UI; the clock is not at the data rate")
+    return float((phase.max() - phase.min()) * ui)

@@ -1,0 +1,55 @@
+* ----------------------------------------------------------------------
+* pd.sp  multi-point phase detector, MCML
+* ----------------------------------------------------------------------
+.subckt pd dp dn ckp ckn upp upn dnp dnn rdp rdn vbn vdd vss
+
+* data buffer
+xbd    dp   dn   d    dbar vbn vdd vss mcml_buf
+xwd    d    vss  cparasitic c=4f
+xwdb   dbar vss  cparasitic c=4f
+
+* clock buffer
+* Three unit buffers in parallel drive the four clock pairs and the
+* replica latch. Their loads return through xrs, which lowers the clock
+* by vdd/12 so that the lower pairs of the flip-flops switch nearer
+* saturation and the off device stays below threshold while its latch
+* holds. A larger shift costs the tails their 0.25 V at ss_cold.
+xrs    vdd  vck  vss  rppd w=9u l=5.5u                  $ R_L/9 carrying three tails, vdd/12 shift
+xbc1   ckp  ckn  c    cbar vbn vck vss mcml_buf
+xbc2   ckp  ckn  c    cbar vbn vck vss mcml_buf
+xbc3   ckp  ckn  c    cbar vbn vck vss mcml_buf
+xwc    c    vss  cparasitic c=6f
+xwcb   cbar vss  cparasitic c=6f
+
+* samplers
+* The falling-edge flip-flop gives the retimed data s2 on rdp and rdn.
+xff1   d    dbar c    cbar s1   s1n  vbn vdd vss mcml_dff
+xff2   d    dbar cbar c    rdp  rdn  vbn vdd vss mcml_dff
+xws1   s1   vss  cparasitic c=3f
+xws1n  s1n  vss  cparasitic c=3f
+xws2   rdp  vss  cparasitic c=3f
+xws2n  rdn  vss  cparasitic c=3f
+
+* transition detect
+xxor   s1   s1n  rdp  rdn  x    xn   vbn vdd vss mcml_xor
+xwx    x    vss  cparasitic c=3f
+xwxn   xn   vss  cparasitic c=3f
+
+* gating clock
+* The replica latch is held transparent and the replica exclusive-or has
+* its other input held low, so clkg follows the buffered clock through
+* the same cells and loads as s1 xor s2. Note that the latch's data path
+* is faster than a flip-flop's clock path, so clkg still leads x by about
+* 50 ps at tt and the gates follow x.
+xrl    c    cbar vdd  vss  cl   cln  vbn vdd vss mcml_latch
+xrx    cl   cln  vss  vdd  clkg clkgn vbn vdd vss mcml_xor
+xwcl   cl   vss  cparasitic c=2f
+xwcln  cln  vss  cparasitic c=2f
+xwg    clkg vss  cparasitic c=3f
+xwgn   clkgn vss cparasitic c=3f
+
+* up and down gates
+xup    x    xn   clkg clkgn upp  upn  vbn vdd vss mcml_and
+xdown  x    xn   clkgn clkg dnp  dnn  vbn vdd vss mcml_and
+
+.ends pd

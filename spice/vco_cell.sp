@@ -1,0 +1,21 @@
+* ----------------------------------------------------------------------
+* vco_cell.sp  low-swing ring delay cell with triode loads
+* ----------------------------------------------------------------------
+.subckt vco_cell inp inn outp outn vtn vpl vdd vss
+
+* triode loads
+xml1 outn vpl  vdd  vdd sg13_lv_pmos w=1.5u l=0.13u           $ 0.4 V drop at Iconv, vpl 0.15 V or more, ss_cold
+xml2 outp vpl  vdd  vdd sg13_lv_pmos w=1.5u l=0.13u           $ as xml1
+
+* timing capacitors
+xcl1 vdd  outn cap_cmim w=3.2u l=3.2u                          $ 15 fF, sets the frequency per unit current
+xcl2 vdd  outp cap_cmim w=3.2u l=3.2u                          $ as xcl1
+
+* input pair
+xmi1 outn inp  tail vss sg13_lv_nmos w=6u   l=0.13u ng=2       $ gm/ID 16 at half Iconv, tail 0.15 V at ss_cold
+xmi2 outp inn  tail vss sg13_lv_nmos w=6u   l=0.13u ng=2       $ as xmi1
+
+* tail
+xmt  tail vtn  vss  vss sg13_lv_nmos w=5.35u l=0.5u ng=2      $ unit ring tail, Iconv at gm/ID 10
+
+.ends vco_cell

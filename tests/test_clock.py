@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------
+# test_clock.py  lock and jitter on synthetic clocks
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from measure.clock import jitter_pp, lock, phase_ui
+
+UI = 1e-9
+REFERENCE = 0.2e-9
+
+
+def clock(count, displacement):
+    """Edges at the ideal times plus a displacement in UI per edge."""
+    index = np.arange(count)
+    return REFERENCE + (index + np.asarray(displacement)) * UI
+
+
+def settling(count, start, settle_at, final=0.0):
+    """Phase that ramps from start to final by edge settle_at, then holds."""
+    index = np.arange(count)
+    return np.where(index < settle_at, start + (final - start) * index / settle_at, final)
+
+
+# Jitter
+def test_jitter_of_square_displacement():
+    displacement = np.where(np.arange(600) % 2, 0.012, -0.008)
+    assert jitter_pp(clock(600, displacement), UI, REFERENCE) == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_jitter_reads_last_window_only():
+    displacement = np.zeros(600)
+    displacement[:400] = np.where(np.arange(400) % 2, 0.1, -0.1)
+    displacement[-150:] = np.linspace(-0.005, 0.005, 150)
+    assert jitter_pp(clock(600, displacement), UI, REFERENCE) == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_jitter_independent_of_constant_phase_sign():
+    displacement = 0.3 + 0.01 * np.sin(np.arange(600))
+    early = jitter_pp(clock(600, displacement), UI, REFERENCE)
+    late = jitter_pp(clock(600, -displacement), UI, REFERENCE)
+    assert early == pytest.approx(late, rel=1e-9)
+    assert early == pytest.approx(20e-12, rel=0.01)
+
+
+def test_jitter_refuses_clock_off_rate():
+    edges = REFERENCE + np.arange(600) * UI * 1.02
+    with pytest.raises(MeasurementError):
+        jitter_pp(edges, UI, REFERENCE)
+
+
+def test_jitter_refuses_reversed_edges():
+    edges = clock(600, np.zeros(600))[::-1]
+    with pytest.raises(MeasurementError):
+        jitter_pp(edges, UI, REFERENCE)
+
+
+def test_jitter_refuses_truncated_clock():
+    with pytest.raises(MeasurementError):
+        jitter_pp(clock(100, np.zeros(100)), UI, REFERENCE)
+
+
+# Phase
+def test_phase_unwraps_a_slip():
+    displacement = np.linspace(0, 1.5, 601)
+    phase = phase_ui(clock(601, displacement), UI, REFERENCE)
+    assert phase[-1] - phase[0] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_phase_sign_follows_late_edges():
+    late = phase_ui(clock(10, np.full(10, 0.2)), UI, REFERENCE)
+    early = phase_ui(clock(10, np.full(10, -0.2)), UI, REFERENCE)
+    assert np.allclose(late, 0.2) and np.allclose(early, -0.2)
+
+
+# Lock
+def test_lock_of_known_settling():
+    edges = clock(700, settling(700, 0.45, 100))
+    result = lock(edges, UI, REFERENCE, release=REFERENCE - 0.5 * UI)
+    # Edge 67 is the first inside 0.15 UI, at a phase of 0.1485 UI.
+    assert result["lock_ui"] == pytest.approx(67.6485, abs=1e-6)
+    assert result["final_phase_ui"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_lock_counts_from_release():
+    edges = clock(700, settling(700, 0.45, 100))
+    early = lock(edges, UI, REFERENCE, release=REFERENCE - 0.5 * UI)["lock_ui"]
+    later = lock(edges, UI, REFERENCE, release=REFERENCE - 40.5 * UI)["lock_ui"]
+    assert later - early == pytest.approx(40, abs=1e-6)
+
+
+def test_lock_takes_last_excursion_in_both_orders():
+    base = np.zeros(700)
+    first = base.copy()
+    first[50], first[200] = 0.3, -0.2
+    second = base.copy()
+    second[50], second[200] = -0.2, 0.3
+    for displacement in (first, second):
+        result = lock(clock(700, displacement), UI, REFERENCE, release=REFERENCE - 0.5 * UI)
+        assert result["lock_ui"] == pytest.approx(201.5, abs=1e-6)
+
+
+def test_lock_with_negative_start_phase():
+    edges = clock(700, settling(700, -0.45, 100))
+    result = lock(edges, UI, REFERENCE, release=REFERENCE - 0.5 * UI)
+    assert result["lock_ui"] == pytest.approx(67.3515, abs=1e-6)
+
+
+def test_lock_refuses_short_run():
+    with pytest.raises(MeasurementError):
+        lock(clock(300, np.zeros(300)), UI, REFERENCE, release=REFERENCE)
+
+
+def test_lock_refuses_unlocked_final_window():
+    displacement = np.linspace(0, 3, 700)
+    with pytest.raises(MeasurementError):
+        lock(clock(700, displacement), UI, REFERENCE, release=REFERENCE)
