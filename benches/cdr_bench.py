@@ -183,21 +183,22 @@ def note(text):
 # no run waits for C1 to charge through the force switch.
 EN_RISE = 3e-9
 RELEASE = 30e-9
-DATA_START = 0.3e-9        # first data transition centre, fixed start phase
-SWEEP_STOP = 25e-9
+DATA_START = 0.9e-9        # first data transition centre: half a UI from the tt lock phase
+SWEEP_STOP = RELEASE
 CHECK_WINDOW = 12e-9
 FORCE_IMPEDANCE = 100
 
 
-def sweep(corner, levels):
-    """Free-running ring frequency at each forced control voltage, one run each."""
-    high, low = corner.vdd, corner.vdd - MCML_SWING
+def sweep(corner, levels, bits):
+    """Free-running ring frequency at each forced control voltage, one run each.
+
+    Each run repeats the forced part of the loop run, data included.
+    """
     netlist = "\n".join([
         f".param vforce={levels[0]:.5f}",
         supply(corner),
         macro(),
-        f"vdp dsp 0 {high}\nrdp dsp din_p 50",
-        f"vdn dsn 0 {low}\nrdn dsn din_n 50",
+        data_sources(corner, bits[:int(SWEEP_STOP / UI) + 2], DATA_START),
         cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
         f"vtest test_en 0 {corner.vdd}",
         "vforce force_src 0 {vforce}",
@@ -207,7 +208,7 @@ def sweep(corner, levels):
     for index, level in enumerate(levels):
         if index:
             steps += [f"alterparam vforce={level:.5f}", "reset"]
-        steps += [f"tran 10p {SWEEP_STOP:.4g}",
+        steps += [f"tran 5p {SWEEP_STOP:.4g} 0 20p",
                   f"wrdata sweep_{index}.txt v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl)"]
     name = f"sweep{len(list(corner.folder.glob('sweep*.sp')))}"
     folder = run(corner, name, netlist, "\n".join(steps))
@@ -241,15 +242,27 @@ def solve(points, target):
     return float(roots[0]), float(np.polyval(np.polyder(fit), roots[0]))
 
 
-def trim(corner, offset):
-    """Forced control voltage that puts the ring at (1 + offset) times the data rate."""
+def trim(corner, offset, bits, checks=3, tolerance=0.0002):
+    """Forced control voltage that puts the ring at (1 + offset) times the data rate.
+
+    A three-point sweep across mid-window, widened to the window ends when it
+    misses, then check runs with a secant step until the offset fits.
+    """
     middle = corner.vdd / 2
-    points = sweep(corner, [middle - 0.15, middle, middle + 0.15])
+    points = sweep(corner, [middle - 0.1, middle, middle + 0.1], bits)
     target = (1 + offset) / UI
     frequencies = sorted(p[1] for p in points)
     if not frequencies[0] <= target <= frequencies[-1]:
-        points += sweep(corner, [0.3, corner.vdd - 0.3])
-    return solve(points, target)
+        points += sweep(corner, [0.3, corner.vdd - 0.3], bits)
+    vforce, slope = solve(points, target)
+    for _ in range(checks):
+        [(_, frequency)] = sweep(corner, [vforce], bits)
+        measured = frequency * UI - 1
+        note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
+        if abs(measured - offset) <= tolerance:
+            return vforce, slope
+        vforce += (target - frequency) / slope
+    raise MeasurementError(f"free-running offset {measured * 100:.3f} % after {checks} check runs")
 
 
 # ----------------------------------------------------------------------
@@ -279,19 +292,13 @@ def loop_run(corner, name, vforce, bits, stop, ripple=None, extra_nodes=()):
     return read_wrdata(folder / f"{name}.txt", WAVE_NAMES + [n.replace(".", "_") for n in extra_nodes])
 
 
-def trimmed_run(corner, offset, bits, stop, retrims=2, tolerance=0.0002, **options):
-    """Trim, run, and retrim from the check window until the free-running offset fits."""
-    vforce, slope = trim(corner, offset)
+def trimmed_run(corner, offset, bits, stop, **options):
+    """Trim, then run the loop from the trimmed point; the forced part is checked again."""
+    vforce, slope = trim(corner, offset, bits)
     note(f"trim: vctrl_force {vforce:.4f} V, KVCO {slope / 1e9:.3f} GHz/V")
-    for attempt in range(retrims + 1):
-        wave = loop_run(corner, "main", vforce, bits, stop, **options)
-        free = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], RELEASE - CHECK_WINDOW, RELEASE)
-        measured = free * UI - 1
-        note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
-        if abs(measured - offset) <= tolerance:
-            return wave, {"vforce": vforce, "kvco": slope, "free_offset": measured}
-        vforce += ((1 + offset) / UI - free) / slope
-    raise MeasurementError(f"free-running offset {measured * 100:.3f} % after {retrims} retrims")
+    wave = loop_run(corner, "main", vforce, bits, stop, **options)
+    free = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], RELEASE - CHECK_WINDOW, RELEASE)
+    return wave, {"vforce": vforce, "kvco": slope, "free_offset": free * UI - 1}
 
 
 def cpu_seconds():

@@ -8,8 +8,6 @@ stab bench: loop gain of the bias replica loops
 * ----------------------------------------------------------------------
 vdd   vdd 0 {vdd}
 xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias
-xdr   ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u
-xdc   ib_conv ib_conv 0 0 sg13_lv_nmos w=2u l=1u
 xdp   ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u
 
 * ----------------------------------------------------------------------
@@ -69,6 +67,20 @@ xwb   vbn 0 cparasitic c=50f
 * ----------------------------------------------------------------------
 * Ring bias loop
 * ----------------------------------------------------------------------
+* Opened in the same way at the amplifier's reference input xrb.vref, with
+* the converter at a forced control voltage and the eight ring load gates
+* and the feed-forward capacitor as the real load on vpl.
+.param ringpos=0.5
+vctl  rctl 0 {0.3 + ringpos * (vdd - 0.6)}
+xconv rctl ib_conv vtn vtp vdd 0 v2i
+xrb   vtn vtp ib_ring vpl vdd 0 vco_bias
+iring 0 xrb.vref dc 0 ac 0
+vrin  rin 0 {vdd - 0.2}
+xrc1  rin rin ro1 ro2 vtn vpl vdd 0 vco_cell
+xrc2  rin rin ro3 ro4 vtn vpl vdd 0 vco_cell
+xrc3  rin rin ro5 ro6 vtn vpl vdd 0 vco_cell
+xrc4  rin rin ro7 ro8 vtn vpl vdd 0 vco_cell
+xwpl  vpl 0 cparasitic c=15f
 
 .control
 set num_threads=1
@@ -109,6 +121,44 @@ end
 * ----------------------------------------------------------------------
 * Ring bias loop
 * ----------------------------------------------------------------------
+* worst margin over the low end, the middle and the high end of the window
+alter iinj acmag=0
+alter iring acmag=1u
+set worst = 1000
+set nbad = 0
+foreach position 0.1 0.2 0.5 1
+  alterparam ringpos = $position
+  reset
+  ac dec 40 1k 10g
+  let tr     = v(xrb.rep) / (v(xrb.vref) - v(xrb.rep))
+  let rgain  = mag(tr)
+  let rlag   = (cph(tr)[0] - cph(tr)) * 180 / pi
+  let rn     = length(rgain)
+  let rabove = mean(rgain gt 1) * rn
+  if real(tr[0]) le 0 or rabove lt 1 or rabove ge rn
+    echo "stab: the ring bias loop gain has no single unity crossing at window position $position"
+    print tr[0] rgain[0] rabove rn v(vpl)[0]
+    set nbad = 1
+  else
+    let rk = rabove - 1
+    if rgain[rk] le 1 or rgain[rk+1] gt 1
+      echo "stab: the ring bias loop gain crosses unity more than once at window position $position"
+      set nbad = 1
+    else
+      let rg1 = db(rgain[rk])
+      let rg2 = db(rgain[rk+1])
+      let rpm = 180 - (rlag[rk] + rg1 / (rg1 - rg2) * (rlag[rk+1] - rlag[rk]))
+      echo "stab: ring bias margin $&rpm degrees at window position $position"
+      let lower = rpm lt $worst
+      if lower
+        set worst = "$&rpm"
+      end
+    end
+  end
+end
+if $nbad eq 0
+  echo "ring_pm_deg = $worst"
+end
 
 .endc
 .end

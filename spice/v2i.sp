@@ -12,8 +12,8 @@ xmc  vtp  vctrl src  vss sg13_lv_nmos w=20u l=0.3u ng=4         $ L = 0.3 um kee
 xrd  src  vss   vss  rppd w=1u l=10.4u                         $ R_deg, 2.7 kohm
 
 * mirrors
-xmpd vtp  vtp   vdd  vdd sg13_lv_pmos w=20u l=0.3u ng=4        $ unit PMOS, carries Iconv
+xmpd vtp  vtp   vdd  vdd sg13_lv_pmos w=20u l=0.3u ng=4        $ unit PMOS, carries Iconv, Vsg 0.6 V at 120 uA, ss_hot
 xmpm vtn  vtp   vdd  vdd sg13_lv_pmos w=20u l=0.3u ng=4        $ as xmpd
-xmnd vtn  vtn   vss  vss sg13_lv_nmos w=5.35u l=0.5u ng=2      $ unit ring tail, diode
+xmnd vtn  vtn   vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail, diode
 
 .ends v2i

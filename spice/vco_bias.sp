@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * vco_bias.sp  replica loop setting the ring load gate
 * ----------------------------------------------------------------------
-* vtp is part of the shared interface but is not needed here; the fast
+* vtp is a port of the shared interface and is left unused here. The fast
 * path is taken from vtn.
 .subckt vco_bias vtn vtp ib vpl vdd vss
 
@@ -11,12 +11,12 @@ xmr   vref  ib    vss   vss sg13_lv_nmos w=2u    l=1u          $ 10 uA through t
 xmta  otail ib    vss   vss sg13_lv_nmos w=1u    l=4u          $ about 1.5 uA, keeps the loop slow
 
 * swing reference
-xrs   vdd   vref  vss   rppd w=0.5u l=77u                      $ 40 kohm, 0.4 V below vdd at 10 uA
+xrs   vdd   vref  vss   rppd w=0.5u l=76.9u                    $ 40 kohm, 0.4 V below vdd at 10 uA
 
 * replica half-cell
 xmrl  rep   vpl   vdd   vdd sg13_lv_pmos w=1.5u  l=0.13u       $ ring load copy
 xmrp  rep   vdd   rtail vss sg13_lv_nmos w=6u    l=0.13u ng=2  $ ring pair copy, fully on
-xmrt  rtail vtn   vss   vss sg13_lv_nmos w=5.35u l=0.5u  ng=2  $ unit ring tail, Iconv
+xmrt  rtail vtn   vss   vss sg13_lv_nmos w=5.37u l=0.5u  ng=2  $ unit ring tail, Iconv
 
 * amplifier
 xma1  pa    rep   otail vss sg13_lv_nmos w=4u    l=0.5u  ng=2  $ low vth at L = 0.5 um, input near vdd - 0.4 V
@@ -29,11 +29,11 @@ xma7  nb    nb    vss   vss sg13_lv_nmos w=1u    l=0.5u        $ mirror
 xma8  vpl   nb    vss   vss sg13_lv_nmos w=1u    l=0.5u        $ sinks it, vpl swings near both rails
 
 * fast path
-* A PMOS diode carrying half of Iconv moves with the current about as the
+* A PMOS diode carrying Iconv moves with the current about as the
 * load gate must, and Cff passes that step to vpl at once. The amplifier
 * only sets the DC level, so Cff is also its compensation.
-xmfn  vff   vtn   vss   vss sg13_lv_nmos w=5.35u l=0.5u        $ half a unit tail, Iconv/2
+xmfn  vff   vtn   vss   vss sg13_lv_nmos w=5.37u l=0.5u        $ unit tail copy, Iconv
 xmfp  vff   vff   vdd   vdd sg13_lv_pmos w=0.6u  l=0.13u       $ slope close to the load gate, tt
-xcf   vff   vpl   cap_cmim w=14u   l=14u                       $ Cff, 0.3 pF, about 10 times the load gates
+xcf   vff   vpl   cap_cmim w=14.1u l=14.1u                     $ Cff, 0.3 pF, about 10 times the load gates
 
 .ends vco_bias

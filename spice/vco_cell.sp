@@ -4,7 +4,7 @@
 .subckt vco_cell inp inn outp outn vtn vpl vdd vss
 
 * triode loads
-xml1 outn vpl  vdd  vdd sg13_lv_pmos w=1.5u l=0.13u           $ 0.4 V drop at Iconv, vpl 0.15 V or more, ss_cold
+xml1 outn vpl  vdd  vdd sg13_lv_pmos w=1.5u l=0.13u           $ 80 uA at 0.4 V drop with vpl at 0.15 V, ss_cold
 xml2 outp vpl  vdd  vdd sg13_lv_pmos w=1.5u l=0.13u           $ as xml1
 
 * timing capacitors
@@ -16,6 +16,6 @@ xmi1 outn inp  tail vss sg13_lv_nmos w=6u   l=0.13u ng=2       $ gm/ID 16 at hal
 xmi2 outp inn  tail vss sg13_lv_nmos w=6u   l=0.13u ng=2       $ as xmi1
 
 * tail
-xmt  tail vtn  vss  vss sg13_lv_nmos w=5.35u l=0.5u ng=2      $ unit ring tail, Iconv at gm/ID 10
+xmt  tail vtn  vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail, Iconv at gm/ID 10
 
 .ends vco_cell
