@@ -184,21 +184,21 @@ def note(text):
 EN_RISE = 3e-9
 RELEASE = 30e-9
 DATA_START = 0.9e-9        # first data transition centre: half a UI from the tt lock phase
-SWEEP_STOP = RELEASE
+SWEEP_STOP = 20e-9
 CHECK_WINDOW = 12e-9
 FORCE_IMPEDANCE = 100
 
 
-def sweep(corner, levels, bits):
+def sweep(corner, levels, bits, stop=SWEEP_STOP):
     """Free-running ring frequency at each forced control voltage, one run each.
 
-    Each run repeats the forced part of the loop run, data included.
+    Each run repeats the start of the loop run, data included.
     """
     netlist = "\n".join([
         f".param vforce={levels[0]:.5f}",
         supply(corner),
         macro(),
-        data_sources(corner, bits[:int(SWEEP_STOP / UI) + 2], DATA_START),
+        data_sources(corner, bits[:int(stop / UI) + 2], DATA_START),
         cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
         f"vtest test_en 0 {corner.vdd}",
         "vforce force_src 0 {vforce}",
@@ -208,15 +208,16 @@ def sweep(corner, levels, bits):
     for index, level in enumerate(levels):
         if index:
             steps += [f"alterparam vforce={level:.5f}", "reset"]
-        steps += [f"tran 5p {SWEEP_STOP:.4g} 0 20p",
+        steps += [f"tran 5p {stop:.4g} 0 20p",
                   f"wrdata sweep_{index}.txt v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl)"]
     name = f"sweep{len(list(corner.folder.glob('sweep*.sp')))}"
     folder = run(corner, name, netlist, "\n".join(steps))
     result = []
     for index in range(len(levels)):
         wave = read_wrdata(folder / f"sweep_{index}.txt", ["ckp", "ckn", "vctrl"])
-        frequency = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], SWEEP_STOP - CHECK_WINDOW, SWEEP_STOP)
-        vctrl = float(np.mean(wave["vctrl"][wave["time"] >= SWEEP_STOP - CHECK_WINDOW]))
+        window = min(CHECK_WINDOW, stop - 12e-9)
+        frequency = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], stop - window, stop)
+        vctrl = float(np.mean(wave["vctrl"][wave["time"] >= stop - window]))
         result.append((vctrl, frequency))
         note(f"sweep: vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
     return result
@@ -245,18 +246,18 @@ def solve(points, target):
 def trim(corner, offset, bits, checks=3, tolerance=0.0002):
     """Forced control voltage that puts the ring at (1 + offset) times the data rate.
 
-    A three-point sweep across mid-window, widened to the window ends when it
-    misses, then check runs with a secant step until the offset fits.
+    A short three-point sweep over the lock points of all corners, widened to
+    the window ends when it misses, then check runs that repeat the forced
+    part of the loop run, each followed by a step along the swept slope.
     """
-    middle = corner.vdd / 2
-    points = sweep(corner, [middle - 0.1, middle, middle + 0.1], bits)
+    points = sweep(corner, [0.35, 0.5, 0.65], bits)
     target = (1 + offset) / UI
     frequencies = sorted(p[1] for p in points)
     if not frequencies[0] <= target <= frequencies[-1]:
         points += sweep(corner, [0.3, corner.vdd - 0.3], bits)
     vforce, slope = solve(points, target)
     for _ in range(checks):
-        [(_, frequency)] = sweep(corner, [vforce], bits)
+        [(_, frequency)] = sweep(corner, [vforce], bits, stop=RELEASE)
         measured = frequency * UI - 1
         note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
         if abs(measured - offset) <= tolerance:

@@ -145,11 +145,16 @@ RING = {
 }
 F_LOCK = 0.998
 
-c1 = 25e-12
+# C1 holds the integral step near d/240. At d/60 the whole loop at tt
+# overshot by 0.35 UI after a half-UI start, because the integral path
+# built up more frequency during acquisition than the proportional path
+# can slew against.
+c1 = 100e-12
+c1_units = 4
 c2 = 0.12e-12
 print("loop filter")
 print(f"  R1           {R1 / 1e3:.1f} kohm  rppd w = 2 um  l = {rppd_length(R1, 2):.1f} um")
-print(f"  C1           {cmim_side(c1):.0f} x {cmim_side(c1):.0f} um  ({c1 * 1e12:.0f} pF)")
+print(f"  C1           {c1_units} x {cmim_side(c1 / c1_units):.0f} x {cmim_side(c1 / c1_units):.0f} um  ({c1 * 1e12:.0f} pF)")
 print(f"  C2           {cmim_side(c2):.1f} x {cmim_side(c2):.1f} um  ({c2 * 1e12:.2f} pF)")
 print(f"  pump ratio   k = {K_PUMP}")
 print("  corner   vlock  KVCO/f   Iconv    Ip      d      integral  R1*C2")

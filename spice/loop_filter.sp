@@ -4,7 +4,10 @@
 .subckt loop_filter vctrl vss
 
 xr1 vctrl mid   vss rppd w=2u l=9.2u              $ R1, 1.2 kohm, sets the proportional step
-xc1 mid   vss   cap_cmim w=129u l=129u            $ C1, 25 pF, R1 x C1 = 30 ns
+xc1a mid  vss   cap_cmim w=129u l=129u            $ C1 quarter, C1 = 100 pF holds the integral step near d/240
+xc1b mid  vss   cap_cmim w=129u l=129u            $ C1 quarter
+xc1c mid  vss   cap_cmim w=129u l=129u            $ C1 quarter
+xc1d mid  vss   cap_cmim w=129u l=129u            $ C1 quarter
 xc2 vctrl vss   cap_cmim w=8.9u l=8.9u            $ C2, 0.12 pF, R1 x C2 with wiring under 0.25 UI
 
 .ends loop_filter
