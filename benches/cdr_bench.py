@@ -189,7 +189,7 @@ CHECK_WINDOW = 12e-9
 FORCE_IMPEDANCE = 100
 
 
-def sweep(corner, levels, bits, stop=SWEEP_STOP):
+def sweep(corner, levels, bits, stop=SWEEP_STOP, phases=None):
     """Free-running ring frequency at each forced control voltage, one run each.
 
     Each run repeats the start of the loop run, data included.
@@ -219,6 +219,9 @@ def sweep(corner, levels, bits, stop=SWEEP_STOP):
         frequency = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], stop - window, stop)
         vctrl = float(np.mean(wave["vctrl"][wave["time"] >= stop - window]))
         result.append((vctrl, frequency))
+        if phases is not None:
+            rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
+            phases.append(float(rises[-1] % UI))
         note(f"sweep: vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
     return result
 
@@ -246,6 +249,9 @@ def solve(points, target):
 def trim(corner, offset, bits, checks=3, tolerance=0.0002):
     """Forced control voltage that puts the ring at (1 + offset) times the data rate.
 
+    Returns the voltage, the swept slope and the phase (modulo one UI) of the
+    ring's last rising edge before release in the accepted check run.
+
     A short three-point sweep over the lock points of all corners, widened to
     the window ends when it misses, then check runs that repeat the forced
     part of the loop run, each followed by a step along the swept slope.
@@ -257,11 +263,12 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002):
         points += sweep(corner, [0.3, corner.vdd - 0.3], bits)
     vforce, slope = solve(points, target)
     for _ in range(checks):
-        [(_, frequency)] = sweep(corner, [vforce], bits, stop=RELEASE)
+        phases = []
+        [(_, frequency)] = sweep(corner, [vforce], bits, stop=RELEASE, phases=phases)
         measured = frequency * UI - 1
         note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
         if abs(measured - offset) <= tolerance:
-            return vforce, slope
+            return vforce, slope, phases[0]
         vforce += (target - frequency) / slope
     raise MeasurementError(f"free-running offset {measured * 100:.3f} % after {checks} check runs")
 
@@ -272,12 +279,12 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002):
 WAVE_NAMES = ["rclk", "rdata", "vdd", "idd", "ckp", "ckn", "vctrl"]
 
 
-def loop_run(corner, name, vforce, bits, stop, ripple=None, extra_nodes=()):
+def loop_run(corner, name, vforce, bits, stop, data_start=DATA_START, ripple=None, extra_nodes=()):
     """Ring from rest, forced until RELEASE, then the closed loop on PRBS data."""
     netlist = "\n".join([
         supply(corner, ripple),
         macro(),
-        data_sources(corner, bits, DATA_START),
+        data_sources(corner, bits, data_start),
         cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
         cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE),
         f"vforce force_src 0 {vforce:.5f}",
@@ -293,13 +300,20 @@ def loop_run(corner, name, vforce, bits, stop, ripple=None, extra_nodes=()):
     return read_wrdata(folder / f"{name}.txt", WAVE_NAMES + [n.replace(".", "_") for n in extra_nodes])
 
 
-def trimmed_run(corner, offset, bits, stop, **options):
-    """Trim, then run the loop from the trimmed point; the forced part is checked again."""
-    vforce, slope = trim(corner, offset, bits)
-    note(f"trim: vctrl_force {vforce:.4f} V, KVCO {slope / 1e9:.3f} GHz/V")
-    wave = loop_run(corner, "main", vforce, bits, stop, **options)
+def trimmed_run(corner, offset, bits, stop, near_lock=False, **options):
+    """Trim, then run the loop from the trimmed point.
+
+    With near_lock the data is shifted so that its transitions fall on the
+    ring's rising edges at release, as the check run showed them, so that
+    the loop starts close to its lock phase. Otherwise the fixed DATA_START
+    is used. The forced part of the run is measured again for the record.
+    """
+    vforce, slope, ring_phase = trim(corner, offset, bits)
+    data_start = ring_phase + UI if near_lock else DATA_START
+    note(f"trim: vctrl_force {vforce:.4f} V, KVCO {slope / 1e9:.3f} GHz/V, data start {data_start * 1e12:.0f} ps")
+    wave = loop_run(corner, "main", vforce, bits, stop, data_start=data_start, **options)
     free = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], RELEASE - CHECK_WINDOW, RELEASE)
-    return wave, {"vforce": vforce, "kvco": slope, "free_offset": free * UI - 1}
+    return wave, {"vforce": vforce, "kvco": slope, "free_offset": free * UI - 1, "data_start": data_start}
 
 
 def cpu_seconds():

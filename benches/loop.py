@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 import cdr_bench as bench
-from cdr_bench import DATA_START, RELEASE, UI, BenchError, Corner, MeasurementError, note, report
+from cdr_bench import RELEASE, UI, BenchError, Corner, MeasurementError, note, report
 from measure.bits import align, errors
 from measure.clock import edge_index, jitter_pp, lock, phase_ui
 from measure.edges import bits_at, crossings
@@ -18,18 +18,18 @@ RATE_OFFSET = -0.002       # ring below the data rate at release
 AFTER_RELEASE_UI = 460
 
 
-def measure_run(corner, wave, bits):
+def measure_run(corner, wave, bits, data_start):
     time = wave["time"]
     half = corner.vdd / 2
     edges = crossings(time, wave["rclk"], half, "rise")
     edges = edges[edges > RELEASE - 20 * UI]
 
-    acquired = lock(edges, UI, DATA_START, RELEASE)
+    acquired = lock(edges, UI, data_start, RELEASE)
     after = edges[edges >= RELEASE]
     final = after[-150:]
 
     locked = edges[edges >= acquired["lock_time"]]
-    index = edge_index(locked, UI, DATA_START)
+    index = edge_index(locked, UI, data_start)
     received = bits_at(time, wave["rdata"], half, locked)
     latency = align(received[-150:], index[-150:], bits)
     window = locked < acquired["lock_time"] + 50 * UI
@@ -38,10 +38,10 @@ def measure_run(corner, wave, bits):
         "lock_ui": acquired["lock_ui"],
         "lock_errors": errors(received[window], index[window], bits, latency),
         "retime_errors": errors(received, index, bits, latency),
-        "jitter_pp_ps": jitter_pp(final, UI, DATA_START) * 1e12,
+        "jitter_pp_ps": jitter_pp(final, UI, data_start) * 1e12,
         "power_mw": mean_power(time, wave["vdd"], wave["idd"], final[0], final[-1]) * 1e3,
         "vctrl_lock_v": float(np.mean(np.interp(final, time, wave["vctrl"]))),
-        "start_phase_ui": float(phase_ui(after[:2], UI, DATA_START)[0]),
+        "start_phase_ui": float(phase_ui(after[:2], UI, data_start)[0]),
     }
 
 
@@ -50,7 +50,7 @@ def main():
     bits = prbs7(int(RELEASE / UI) + AFTER_RELEASE_UI + 20)
     stop = RELEASE + AFTER_RELEASE_UI * UI
     wave, trim = bench.trimmed_run(corner, RATE_OFFSET, bits, stop)
-    result = measure_run(corner, wave, bits)
+    result = measure_run(corner, wave, bits, trim["data_start"])
     step = bench.proportional_step(corner, result["vctrl_lock_v"], trim["kvco"])
     for name, value in result.items():
         report(name, value)

@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-import loop  # noqa: E402
+import cdr_bench  # noqa: E402
 from cdr_bench import UI  # noqa: E402
 from measure.clock import phase_ui  # noqa: E402
 from measure.edges import crossings  # noqa: E402
@@ -23,13 +23,13 @@ def main():
     wave = read_wrdata(sys.argv[1], ["rclk", "rdata", "vdd", "idd", "ckp", "ckn", "vctrl"])
     time = wave["time"]
     edges = crossings(time, wave["rclk"], float(wave["vdd"][0]) / 2, "rise")
-    edges = edges[edges >= loop.RELEASE]
-    phase = phase_ui(edges, UI, loop.DATA_START)
-    ui_after = (edges - loop.RELEASE) / UI
+    edges = edges[edges >= cdr_bench.RELEASE]
+    phase = phase_ui(edges, UI, cdr_bench.DATA_START)
+    ui_after = (edges - cdr_bench.RELEASE) / UI
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    shown = time >= loop.RELEASE
-    upper.plot((time[shown] - loop.RELEASE) / UI, wave["vctrl"][shown] * 1e3, linewidth=0.6)
+    shown = time >= cdr_bench.RELEASE
+    upper.plot((time[shown] - cdr_bench.RELEASE) / UI, wave["vctrl"][shown] * 1e3, linewidth=0.6)
     upper.set_ylabel("vctrl (mV)")
     lower.plot(ui_after, (phase - phase[-150:].mean()) * UI * 1e12, ".", markersize=1.5)
     lower.axhline(150, color="grey", linewidth=0.5)

@@ -7,27 +7,27 @@ import sys
 import numpy as np
 
 import cdr_bench as bench
-from cdr_bench import DATA_START, RELEASE, UI, BenchError, Corner, MeasurementError, report
+from cdr_bench import RELEASE, UI, BenchError, Corner, MeasurementError, report
 from measure.clock import jitter_pp
 from measure.edges import crossings
 from measure.prbs import prbs7
 
 RIPPLE = (0.030, 50e6, 1e-9)   # peak to peak, frequency, edge
-AFTER_RELEASE_UI = 330         # near-locked start: 180 UI to settle, 150 measured
+AFTER_RELEASE_UI = 250         # near-locked start: 100 UI to settle, 150 measured
 
 
 def main():
     corner = Corner()
     bits = prbs7(int(RELEASE / UI) + AFTER_RELEASE_UI + 20)
     stop = RELEASE + AFTER_RELEASE_UI * UI
-    wave, trim = bench.trimmed_run(corner, 0.0, bits, stop, ripple=RIPPLE)
+    wave, trim = bench.trimmed_run(corner, 0.0, bits, stop, near_lock=True, ripple=RIPPLE)
     time = wave["time"]
     edges = crossings(time, wave["rclk"], corner.vdd / 2, "rise")
     final = edges[edges >= RELEASE][-150:]
-    if final[0] < RELEASE + 150 * UI:
+    if final[0] < RELEASE + 95 * UI:
         raise MeasurementError("too few edges after the settling time")
     window = (time >= final[0]) & (time <= final[-1])
-    report("jitter_pp_ps", jitter_pp(final, UI, DATA_START) * 1e12)
+    report("jitter_pp_ps", jitter_pp(final, UI, trim["data_start"]) * 1e12)
     report("die_ripple_mv", float(np.ptp(wave["vdd"][window])) * 1e3)
     report("free_offset_pct", trim["free_offset"] * 100)
     report("cpu_s", bench.cpu_seconds())

@@ -10,7 +10,7 @@ from measure.edges import crossings
 from measure.offset import sampling_offset_ui
 from measure.prbs import prbs7
 
-AFTER_RELEASE_UI = 330
+AFTER_RELEASE_UI = 250
 # data and clock at the flip-flops, after their buffers
 NODES = ("xdut.xpd.d", "xdut.xpd.dbar", "xdut.xpd.c", "xdut.xpd.cbar")
 
@@ -19,11 +19,11 @@ def main():
     corner = Corner()
     bits = prbs7(int(RELEASE / UI) + AFTER_RELEASE_UI + 20)
     stop = RELEASE + AFTER_RELEASE_UI * UI
-    wave, _ = bench.trimmed_run(corner, 0.0, bits, stop, extra_nodes=NODES)
+    wave, _ = bench.trimmed_run(corner, 0.0, bits, stop, near_lock=True, extra_nodes=NODES)
     time = wave["time"]
     data = wave["xdut_xpd_d"] - wave["xdut_xpd_dbar"]
     clock = wave["xdut_xpd_c"] - wave["xdut_xpd_cbar"]
-    settled = RELEASE + 180 * UI
+    settled = RELEASE + 100 * UI
     transitions = [t for direction in ("rise", "fall") for t in crossings(time, data, 0.0, direction)]
     transitions = [t for t in transitions if t >= settled - UI]
     # the retiming flip-flop samples on the falling edge of the buffered clock

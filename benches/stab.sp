@@ -122,13 +122,13 @@ end
 * Ring bias loop
 * ----------------------------------------------------------------------
 * worst margin over the low end, the middle and the high end of the window
-alter iinj acmag=0
-alter iring acmag=1u
 set worst = 1000
 set nbad = 0
-foreach position 0.1 0.2 0.5 1
+foreach position 0 0.1 0.2 0.5 1
   alterparam ringpos = $position
   reset
+  alter iinj acmag=0
+  alter iring acmag=1u
   ac dec 40 1k 10g
   let tr     = v(xrb.rep) / (v(xrb.vref) - v(xrb.rep))
   let rgain  = mag(tr)
@@ -137,7 +137,6 @@ foreach position 0.1 0.2 0.5 1
   let rabove = mean(rgain gt 1) * rn
   if real(tr[0]) le 0 or rabove lt 1 or rabove ge rn
     echo "stab: the ring bias loop gain has no single unity crossing at window position $position"
-    print tr[0] rgain[0] rabove rn v(vpl)[0]
     set nbad = 1
   else
     let rk = rabove - 1

@@ -73,9 +73,13 @@ set lag = -1
 foreach s 0 1 2 3
   alterparam sel = $s
   reset
-  if $s lt 2
+  if $s = 0
+    tran 5p 40e-9
+  end
+  if $s = 1
     tran 5p 25e-9
-  else
+  end
+  if $s gt 1
     tran 5p 44e-9
   end
   linearize outp outn xvco.xc1.tail xvco.xc2.tail xvco.xc3.tail xvco.xc4.tail
@@ -113,6 +117,9 @@ foreach s 0 1 2 3
   * mean frequency over three windows
   let ta = 12e-9
   let tb = 25e-9
+  if $s = 0
+    let tb = 40e-9
+  end
   if $s = 2
     let ta = 20e-9
     let tb = 30e-9
@@ -151,8 +158,9 @@ foreach s 0 1 2 3
   end
 
   * step response, period by period against the settled change
-  * C1 charges from the step at about 1 mV/ns, so the settled change is
-  * taken from periods 4 to 8 after the step rather than much later.
+  * C1 keeps charging after the step and the periods keep shortening, so
+  * the settled change is a line fitted to periods 4 to 8 and taken back
+  * to each of the first periods.
   if $s = 3
     let pref = 1e-9 / f1
     let sela = rise * (t0 gt 22e-9)
@@ -166,11 +174,12 @@ foreach s 0 1 2 3
       let prev = next
       let k = k + 1
     end
-    let dset = mean(plist[3,7]) - pref
+    let slope = (mean(plist[5,7]) - mean(plist[3,4])) / 2.5
+    let dset = mean(plist[3,7]) - pref + slope * (vector(8) - 5)
     let frac = (plist - pref) / dset
     let rsum = (frac[0] + frac[1]) * 50
     let lps  = mean((1 - frac) * plist) * 8e12
-    if abs(dset) lt 1e-13
+    if abs(dset[0]) lt 1e-13
       let rsum = -1000
     end
     set resp = $&rsum

@@ -92,9 +92,15 @@ for corner in CORNERS:
 # ----------------------------------------------------------------------
 r_swing = V_SWING / I_BIAS
 c_loads = 9 * Table("pmos", "tt").at_vgs(0.13, 0.3, 0.8)["cgg_f"] * w_load
-c_ff = 0.3e-12
+c_ff = 0.7e-12   # 0.5 pF left 57 degrees of ring bias margin at ff_cold and 0.3 V
+
+# Rf carries half of Iconv, and its drop must follow the load gate slope
+# dvpl/dIconv of about 3 kohm near lock, tt.
+R_FF = 6.1e3
 print("ring bias")
 print(f"  swing resistor  {r_swing / 1e3:.0f} kohm  rppd w = 0.5 um  l = {rppd_length(r_swing, 0.5):.1f} um")
+print(f"  fast-path copy  W = {w_tail / 2:.2f} um  L = 0.5 um  (Iconv/2)")
+print(f"  Rf              {R_FF / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_FF, 1):.1f} um")
 print(f"  Cff             {cmim_side(c_ff):.1f} x {cmim_side(c_ff):.1f} um  ({c_ff * 1e15:.0f} fF)")
 print(f"  fast-path share Cff / (Cff + load gates) = {c_ff / (c_ff + c_loads):.2f}")
 
@@ -102,6 +108,7 @@ print(f"  fast-path share Cff / (Cff + load gates) = {c_ff / (c_ff + c_loads):.2
 # Converter
 # ----------------------------------------------------------------------
 R_DEG = 2.7e3
+R_CASCODE = 1.0e3
 W_CONV, L_CONV = 20.0, 0.3
 I_FLOOR = I_BIAS
 
@@ -127,6 +134,10 @@ print("converter")
 print(f"  R_deg        {R_DEG / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_DEG, 1):.1f} um")
 print(f"  converter    W = {W_CONV:.2f} um  L = {L_CONV} um")
 print(f"  unit PMOS    W = {w_pmos:.2f} um  L = 0.3 um   Vsg 0.6 V at {I_CONV_TOP * 1e6:.0f} uA, ss_hot")
+print(f"  PMOS cascode W = {w_pmos:.2f} um  L = 0.13 um  own well")
+print(f"  Rc           {R_CASCODE / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_CASCODE, 1):.2f} um")
+print(f"  NMOS cascode W = {W_CONV:.2f} um  L = 0.13 um")
+print(f"  follower     W = 2.00 um  L = 0.13 um, bias W = {w_pmos / 10:.2f} um  L = 0.3 um  (Iconv/10)")
 print("  Iconv over the window (table model, floor 10 uA)")
 for corner in CORNERS:
     low, high = iconv(corner, 0.3), iconv(corner, VDD[corner] - 0.3)
@@ -145,16 +156,11 @@ RING = {
 }
 F_LOCK = 0.998
 
-# C1 holds the integral step near d/240. At d/60 the whole loop at tt
-# overshot by 0.35 UI after a half-UI start, because the integral path
-# built up more frequency during acquisition than the proportional path
-# can slew against.
-c1 = 100e-12
-c1_units = 4
+c1 = 25e-12
 c2 = 0.12e-12
 print("loop filter")
 print(f"  R1           {R1 / 1e3:.1f} kohm  rppd w = 2 um  l = {rppd_length(R1, 2):.1f} um")
-print(f"  C1           {c1_units} x {cmim_side(c1 / c1_units):.0f} x {cmim_side(c1 / c1_units):.0f} um  ({c1 * 1e12:.0f} pF)")
+print(f"  C1           {cmim_side(c1):.0f} x {cmim_side(c1):.0f} um  ({c1 * 1e12:.0f} pF)")
 print(f"  C2           {cmim_side(c2):.1f} x {cmim_side(c2):.1f} um  ({c2 * 1e12:.2f} pF)")
 print(f"  pump ratio   k = {K_PUMP}")
 print("  corner   vlock  KVCO/f   Iconv    Ip      d      integral  R1*C2")

@@ -29,11 +29,11 @@ xma7  nb    nb    vss   vss sg13_lv_nmos w=1u    l=0.5u        $ mirror
 xma8  vpl   nb    vss   vss sg13_lv_nmos w=1u    l=0.5u        $ sinks it, vpl swings near both rails
 
 * fast path
-* A PMOS diode carrying Iconv moves with the current about as the
-* load gate must, and Cff passes that step to vpl at once. The amplifier
+* A half copy of Iconv through Rf moves vff with the current as the load
+* gate must move, and Cff passes that step to vpl at once. The amplifier
 * only sets the DC level, so Cff is also its compensation.
-xmfn  vff   vtn   vss   vss sg13_lv_nmos w=5.37u l=0.5u        $ unit tail copy, Iconv
-xmfp  vff   vff   vdd   vdd sg13_lv_pmos w=0.6u  l=0.13u       $ slope close to the load gate, tt
-xcf   vff   vpl   cap_cmim w=14.1u l=14.1u                     $ Cff, 0.3 pF, about 10 times the load gates
+xmfn  vff   vtn   vss   vss sg13_lv_nmos w=2.69u l=0.5u        $ one tail finger, Iconv/2
+xrf   vdd   vff   vss   rppd w=1u    l=23.5u                   $ Rf, 6.1 kohm, matches the load gate slope
+xcf   vff   vpl   cap_cmim w=21.6u l=21.6u                     $ Cff, 0.7 pF, compensates the amplifier at ff_cold and 0.3 V
 
 .ends vco_bias
