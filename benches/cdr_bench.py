@@ -156,11 +156,11 @@ def run(corner, name, netlist, control):
     return corner.folder
 
 
-def ring_frequency(time, clock_p, clock_n, start, stop):
+def ring_frequency(time, clock_p, clock_n, start, stop, least=4):
     """Mean ring frequency from the differential rising crossings in a window."""
     edges = crossings(time, clock_p - clock_n, 0.0, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 4:
+    if edges.size < least:
         raise MeasurementError(f"only {edges.size} ring edges between {start:.3g} and {stop:.3g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
@@ -184,7 +184,7 @@ def note(text):
 EN_RISE = 3e-9
 RELEASE = 30e-9
 DATA_START = 0.9e-9        # first data transition centre: half a UI from the tt lock phase
-SWEEP_STOP = 20e-9
+SWEEP_STOP = 24e-9
 CHECK_WINDOW = 12e-9
 FORCE_IMPEDANCE = 100
 
@@ -215,9 +215,14 @@ def sweep(corner, levels, bits, stop=SWEEP_STOP, phases=None):
     result = []
     for index in range(len(levels)):
         wave = read_wrdata(folder / f"sweep_{index}.txt", ["ckp", "ckn", "vctrl"])
-        window = min(CHECK_WINDOW, stop - 12e-9)
-        frequency = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], stop - window, stop)
+        window = min(CHECK_WINDOW, stop - 10e-9)
         vctrl = float(np.mean(wave["vctrl"][wave["time"] >= stop - window]))
+        try:
+            frequency = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], stop - window, stop, least=3)
+        except MeasurementError as failure:
+            # a ring too slow to count here lies below every lock point
+            note(f"sweep: vctrl {vctrl:.4f} V dropped, {failure}")
+            continue
         result.append((vctrl, frequency))
         if phases is not None:
             rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
@@ -229,6 +234,8 @@ def sweep(corner, levels, bits, stop=SWEEP_STOP, phases=None):
 def solve(points, target):
     """Control voltage and slope for the target frequency from swept points."""
     points = sorted(points)
+    if len(points) < 2:
+        raise MeasurementError(f"only {len(points)} usable sweep points")
     voltages = np.array([p[0] for p in points])
     frequencies = np.array([p[1] for p in points])
     if np.any(np.diff(frequencies) <= 0):
@@ -264,7 +271,10 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002):
     vforce, slope = solve(points, target)
     for _ in range(checks):
         phases = []
-        [(_, frequency)] = sweep(corner, [vforce], bits, stop=RELEASE, phases=phases)
+        checked = sweep(corner, [vforce], bits, stop=RELEASE, phases=phases)
+        if not checked:
+            raise MeasurementError(f"the ring does not run in the check at {vforce:.4f} V")
+        frequency = checked[0][1]
         measured = frequency * UI - 1
         note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
         if abs(measured - offset) <= tolerance:
@@ -339,9 +349,8 @@ def proportional_step(corner, vctrl, kvco, frequency=1 / UI):
         "xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias",
         "xmb ib_mcml ib_mcml 0 0 sg13_lv_nmos w=2u l=1u",
         "xmr ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u",
-        "xmp ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u",
         "xv2i vctrl ib_conv vtn vtp vdd 0 v2i",
-        "xpump upp upn dnp dnn vtn vtp vctrl test_en vdd 0 pump",
+        "xpump upp upn dnp dnn vtn vtp vctrl test_en ib_pump vdd 0 pump",
         f"vhold vctrl 0 {vctrl:.5f}",
         "vtest test_en 0 0",
         f"vupp upp_s 0 {{{high} - {MCML_SWING}*(1-up)}}",

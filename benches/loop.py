@@ -9,7 +9,7 @@ import numpy as np
 import cdr_bench as bench
 from cdr_bench import RELEASE, UI, BenchError, Corner, MeasurementError, note, report
 from measure.bits import align, errors
-from measure.clock import edge_index, jitter_pp, lock, phase_ui
+from measure.clock import NotLocked, edge_index, jitter_pp, lock, phase_ui
 from measure.edges import bits_at, crossings
 from measure.power import mean_power
 from measure.prbs import prbs7
@@ -24,7 +24,13 @@ def measure_run(corner, wave, bits, data_start):
     edges = crossings(time, wave["rclk"], half, "rise")
     edges = edges[edges > RELEASE - 20 * UI]
 
-    acquired = lock(edges, UI, data_start, RELEASE)
+    try:
+        acquired = lock(edges, UI, data_start, RELEASE)
+    except NotLocked as failure:
+        # Report the whole run as acquisition, so that the lock and error
+        # rows fail with figures instead of going unmeasured.
+        note(f"no lock: {failure}")
+        acquired = {"lock_ui": float(AFTER_RELEASE_UI), "lock_time": RELEASE, "final_phase_ui": float("nan")}
     after = edges[edges >= RELEASE]
     final = after[-150:]
 

@@ -18,7 +18,6 @@ xmb   ib_mcml vbn vdd 0 mcml_bias
 
 * other bias outputs into their consumers' diodes
 xdr   ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u
-xdp   ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u
 
 * ----------------------------------------------------------------------
 * Clock, 1 GHz, rising crossings at whole nanoseconds
@@ -48,7 +47,7 @@ rdn   dns  dn 50
 xpd   dp dn ckp ckn upp upn dnp dnn rdp rdn vbn vdd 0 pd
 
 * pump, its converter bias and the filter, held at mid-window
-xpump upp upn dnp dnn vtn vtp vctrl ten vdd 0 pump
+xpump upp upn dnp dnn vtn vtp vctrl ten ib_pump vdd 0 pump
 xv2i  vctrl ib_conv vtn vtp vdd 0 v2i
 xfilt vctrl 0 loop_filter
 rhold vctrl vmid 1k
@@ -129,6 +128,63 @@ end
 let point = ($lo + $hi) / 2
 set point = $&point
 
+* ----------------------------------------------------------------------
+* Clock edge to up and down
+* ----------------------------------------------------------------------
+* Data 0.1 UI before the decision point gives an up pulse after the
+* rising clock at 2 ns, and 0.1 UI after it a down pulse after the falling
+* clock at 2.5 ns. Crossings are interpolated from the vectors because
+* meas would print its own figures.
+set delays = ( -100e-12 100e-12 )
+set clock_to_up = -1
+set clock_to_down = -1
+foreach side $delays
+  let tside = $point + $side
+  set tside = $&tside
+  alterparam tdel = $tside
+  reset
+  tran 5p 3.6n
+  let tstop = time[length(time)-1]
+  if tstop < 3.59e-9
+    set fail = 1
+  end
+  linearize v(ckp) v(ckn) v(upp) v(upn) v(dnp) v(dnn)
+  let ckd = v(ckp) - v(ckn)
+  if $side < 0
+    let ckd = 0 - ckd
+    let outd = v(upp) - v(upn)
+    let k = 380
+  else
+    let outd = v(dnp) - v(dnn)
+    let k = 480
+  end
+
+  * clock crossing at the pins
+  let kend = k + 40
+  while (k lt kend) & ((ckd[k] lt 0) | (ckd[k+1] gt 0))
+    let k = k + 1
+  end
+  let tclock = time[k] + 5e-12 * ckd[k] / (ckd[k] - ckd[k+1])
+
+  * first rising crossing of the pulse within 0.5 ns
+  let j = k
+  let jend = k + 100
+  while (j lt jend) & ((outd[j] ge 0) | (outd[j+1] lt 0))
+    let j = j + 1
+  end
+  let tpulse = time[j] + 5e-12 * outd[j] / (outd[j] - outd[j+1])
+  let delay = (tpulse - tclock) * 1e12
+  if (k ge kend) | (j ge jend)
+    set fail = 1
+  end
+  if $side < 0
+    set clock_to_up = $&delay
+  else
+    set clock_to_down = $&delay
+  end
+  destroy all
+end
+
 * ten picoseconds either side, four transitions each
 * A data edge before the decision point means the clock is late and must
 * give up only, an edge after it must give down only. A decision is
@@ -194,6 +250,8 @@ else
   echo "errors_10ps = $&e"
   echo "offset_ps = $&o"
   echo "swing_v = $&s"
+  echo "clock_to_up_ps = $clock_to_up"
+  echo "clock_to_down_ps = $clock_to_down"
 end
 .endc
 .end

@@ -101,9 +101,38 @@ xldn data_load data_q 0   0   sg13_lv_nmos w=1u l=0.13u
 xldp data_load data_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 xwd  data_q 0 cparasitic c=7f
 
+* ----------------------------------------------------------------------
+* MCML-to-CMOS buffer at vdd and 30 mV above
+* ----------------------------------------------------------------------
+* Each copy has its own bias chain and MCML source on its own supply, so
+* that the step moves the input levels and vbn as it would on the die.
+.param vstep = {vdd + 0.03}
+vstep vddx 0 {vstep}
+xbiasx vddx 0 ibx_mcml ibx_ring ibx_conv ibx_pump bias
+xmcmlx ibx_mcml vbnx vddx 0 mcml_bias
+xringx ibx_ring ibx_ring 0 0 sg13_lv_nmos w=2u l=1u
+xconvx ibx_conv ibx_conv 0 0 sg13_lv_nmos w=2u l=1u
+xpumpx ibx_pump ibx_pump 0 0 sg13_lv_nmos w=2u l=1u
+
+vmp  mp_source  0 pulse({0.75*vdd}   {vdd}        1n 30p 30p 470p 1n)
+vmn  mn_source  0 pulse({vdd}        {0.75*vdd}   1n 30p 30p 470p 1n)
+vmpx mpx_source 0 pulse({0.75*vstep} {vstep}      1n 30p 30p 470p 1n)
+vmnx mnx_source 0 pulse({vstep}      {0.75*vstep} 1n 30p 30p 470p 1n)
+rmp  mp_source  mp  50
+rmn  mn_source  mn  50
+rmpx mpx_source mpx 50
+rmnx mnx_source mnx 50
+
+xdrv  mp  mn  mip  min  vbn  vdd  0 mcml_buf
+xdrvx mpx mnx mipx minx vbnx vddx 0 mcml_buf
+xm2c  mip  min  mout  vbn  vdd  0 mcml2cmos
+xm2cx mipx minx moutx vbnx vddx 0 mcml2cmos
+xcm   mout  0 cap_cmim w=5.8u l=5.8u
+xcmx  moutx 0 cap_cmim w=5.8u l=5.8u
+
 .control
 set num_threads=1
-save v(vdd) v(clk_q) v(data_q)
+save v(vdd) v(vddx) v(clk_q) v(data_q) v(mip) v(min) v(mout) v(mipx) v(minx) v(moutx)
 tran 5p 150n
 
 * ----------------------------------------------------------------------
@@ -111,53 +140,104 @@ tran 5p 150n
 * ----------------------------------------------------------------------
 * The bit captured at a falling edge of clk_q is the one that sat on
 * rdp 0.35 ns before it, which is source bit floor(t - 1.95 ns).
-compose prbs values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1
+* Crossings are found on a 5 ps grid from the vectors because meas would
+* print its own figures.
+linearize v(vdd) v(vddx) v(clk_q) v(data_q) v(mip) v(min) v(mout) v(mipx) v(minx) v(moutx)
 let half = v(vdd)[0]/2
-let edge = 1
+compose prbs values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1
+let clk = v(clk_q) - half
+let dq = v(data_q) - half
 let checked = 0
 let errors = 0
 let rises = 0
 let falls = 0
 let dq_min = 1
 let dq_max = -1
-while edge <= 34
-  let tf = -1
-  meas tran tf when v(clk_q)=$&half fall=$&edge
-  if (tf gt 20e-9) & (tf lt 146e-9)
+let i = 4000
+while i lt 29200
+  if (clk[i] ge 0) & (clk[i+1] lt 0)
+    let tf = time[i] + 5e-12 * clk[i] / (clk[i] - clk[i+1])
     let index = floor((tf - 1.95e-9)/1e-9)
-    let expected = prbs[$&index]
-    let tsample = tf + 2e-9
-    let level = -10
-    meas tran level find v(data_q) at=$&tsample
-    let before = -10
-    meas tran before find v(data_q) at=$&tf
-    let captured = level gt half
-    if (level lt -5) | (before lt -5) | (captured ne expected)
+    let expected = prbs[index]
+    let captured = dq[i+400] gt 0
+    if captured ne expected
       let errors = errors + 1
     end
     let checked = checked + 1
-    let changed = captured ne (before gt half)
-    let tq = -1
-    if changed
-      meas tran tq when v(data_q)=$&half cross=1 td=$&tf
-    end
-    let delay = tq - tf
-    if changed & (tq gt 0) & (delay lt 2e-9)
-      if captured
-        let rises = rises + 1
-      else
-        let falls = falls + 1
+
+    * first data_q crossing within 2 ns of the edge
+    if captured ne (dq[i] gt 0)
+      let j = i
+      while (j lt i + 400) & ((dq[j] gt 0) eq (dq[j+1] gt 0))
+        let j = j + 1
       end
-      if delay lt dq_min
-        let dq_min = delay
-      end
-      if delay gt dq_max
-        let dq_max = delay
+      if j lt i + 400
+        let tq = time[j] + 5e-12 * dq[j] / (dq[j] - dq[j+1])
+        let delay = tq - tf
+        if captured
+          let rises = rises + 1
+        else
+          let falls = falls + 1
+        end
+        if delay lt dq_min
+          let dq_min = delay
+        end
+        if delay gt dq_max
+          let dq_max = delay
+        end
       end
     end
   end
-  let edge = edge + 1
+  let i = i + 1
 end
+
+* ----------------------------------------------------------------------
+* MCML-to-CMOS buffer
+* ----------------------------------------------------------------------
+* One rising input crossing near 100 ns and one falling near 100.5 ns,
+* each window holding exactly one crossing of input and output. The
+* crossing index is the window start plus the count of grid points
+* before it, then the time is interpolated.
+let rise = (time ge 99.9e-9) & (time lt 100.45e-9)
+let fall = (time ge 100.4e-9) & (time lt 100.95e-9)
+let krise = 19980 - 1
+let kfall = 20080 - 1
+
+let in = v(mip) - v(min)
+let out = v(mout) - v(vdd)[0]/2
+let k = krise + floor(mean(rise * (in lt 0)) * length(in) + 0.5)
+let tin_r = time[k] + 5e-12 * in[k] / (in[k] - in[k+1])
+let k = krise + floor(mean(rise * (out lt 0)) * length(out) + 0.5)
+let tout_r = time[k] + 5e-12 * out[k] / (out[k] - out[k+1])
+let k = kfall + floor(mean(fall * (in gt 0)) * length(in) + 0.5)
+let tin_f = time[k] + 5e-12 * in[k] / (in[k] - in[k+1])
+let k = kfall + floor(mean(fall * (out gt 0)) * length(out) + 0.5)
+let tout_f = time[k] + 5e-12 * out[k] / (out[k] - out[k+1])
+
+let in = v(mipx) - v(minx)
+let out = v(moutx) - v(vddx)[0]/2
+let k = krise + floor(mean(rise * (in lt 0)) * length(in) + 0.5)
+let tinx_r = time[k] + 5e-12 * in[k] / (in[k] - in[k+1])
+let k = krise + floor(mean(rise * (out lt 0)) * length(out) + 0.5)
+let toutx_r = time[k] + 5e-12 * out[k] / (out[k] - out[k+1])
+let k = kfall + floor(mean(fall * (in gt 0)) * length(in) + 0.5)
+let tinx_f = time[k] + 5e-12 * in[k] / (in[k] - in[k+1])
+let k = kfall + floor(mean(fall * (out gt 0)) * length(out) + 0.5)
+let toutx_f = time[k] + 5e-12 * out[k] / (out[k] - out[k+1])
+
+let delay_r = tout_r - tin_r
+let delay_f = tout_f - tin_f
+let shift_r = abs(toutx_r - tinx_r - delay_r) * 1e12
+let shift_f = abs(toutx_f - tinx_f - delay_f) * 1e12
+let m2c_supply = shift_r
+if shift_f gt shift_r
+  let m2c_supply = shift_f
+end
+let m2c_duty = (tout_f - tout_r) / 1e-9 * 100
+let m2c_ok = (delay_r gt 0) & (delay_r lt 0.45e-9) & (delay_f gt 0) & (delay_f lt 0.45e-9)
+let dr_ps = delay_r * 1e12
+let df_ps = delay_f * 1e12
+echo "BENCH: mcml2cmos delay $&dr_ps ps rising, $&df_ps ps falling"
 
 * ----------------------------------------------------------------------
 * Figures
@@ -171,6 +251,12 @@ if (checked ge 25) & (rises gt 0) & (falls gt 0)
   echo "pattern_errors = $&pattern_errors"
 else
   echo "qrate: $&checked edges checked, $&rises rising and $&falls falling changes"
+end
+if m2c_ok
+  echo "m2c_duty_pct = $&m2c_duty"
+  echo "m2c_supply_ps = $&m2c_supply"
+else
+  echo "BENCH: mcml2cmos delay outside its window, no figures"
 end
 .endc
 .end

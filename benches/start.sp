@@ -26,7 +26,12 @@ vpump ib_pump_out ib_pump 0
 xmcml  ib_mcml vbn vdd 0 mcml_bias
 xv2i   vctrl ib_conv vtn vtp vdd 0 v2i
 xringb vtn vtp ib_ring vpl vdd 0 vco_bias
-xspare ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u
+* pump idle, driven by an MCML gate held at up and down low
+xr3    vdd inlo 0 rppd w=0.5u l=10u
+xr4    inlo 0   0 rppd w=0.5u l=30u
+xdrive inlo vdd mlo mhi vbn vdd 0 mcml_buf
+xpump  mlo mhi mlo mhi vtn vtp vctrl tlo ib_pump vdd 0 pump
+vtlo   tlo 0 0
 
 * control node held mid-window by a divider
 xr1 vdd vctrl 0 rppd w=0.5u l=20u

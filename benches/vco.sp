@@ -46,14 +46,18 @@ xmb   ib_mcml vbn vdd 0 mcml_bias
 xconv vctrl ib_conv vtn vtp vdd 0 v2i
 xrb   vtn vtp ib_ring vpl vdd 0 vco_bias
 xvco  vtn vpl vbn en outp outn vdd 0 vco
-xpump upp upn dnp dnn vtn vtp vctrl test_en vdd 0 pump
+xpump upp upn dnp dnn vtn vtp vctrl test_en ib_pump vdd 0 pump
 xfilt vctrl 0 loop_filter
 xforce vctrl_force vctrl test_en vdd 0 force_switch
 
-* next stages: detector clock buffer, quarter-rate input, rclk buffer
+* next stages: detector clock buffer, quarter-rate divider, rclk buffer
 xl1   outp outn l1p l1n vbn vdd 0 mcml_buf
 xl2   outp outn l2p l2n vbn vdd 0 mcml_buf
 xl3   outp outn l3p l3n vbn vdd 0 mcml_buf
+xl4   outp outn l4p l4n vbn vdd 0 mcml_buf
+xl5   dqn dq outp outn dq dqn vbn vdd 0 mcml_dff
+xl6   outp outn rclk vbn vdd 0 mcml2cmos
+cl6   rclk 0 50f
 xw1   outp 0 cparasitic c=10f
 xw2   outn 0 cparasitic c=10f
 

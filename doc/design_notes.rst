@@ -44,7 +44,20 @@ The failures met in the MCML family and its replica bias are listed below.
      - Real gate input capacitance is about 15 fF, three times the table
        estimate.
      - Three clock buffers in parallel and an AND gate at half current,
-       which gives 302 ps at tt.
+       which gives 302 to 368 ps over the corners.
+   * - A faster detector (latches at 1.5 unit currents, XOR and AND halves at
+       more current into smaller loads, four clock buffers, a buffer on the
+       retimed data) brought clock to up to 203 to 296 ps in the pd bench,
+       but in the whole loop at tt it issued no full up or down pulse while
+       the phase error was near 0.4 UI, so the loop drifted for 300 UI and
+       missed the lock and jitter rows (256 UI, 74 ps).
+     - Its up and down outputs reached only about 0 V of differential swing
+       in the on state into the pump's input pair there. The lower pairs of
+       the symmetric gates take inputs at the same common mode as the upper
+       pairs and work in triode.
+     - Reverted to the three-buffer detector, whose pulses reach +0.16 V in
+       the same case. A faster detector needs level-shifted inputs for the
+       lower pairs and stays open.
    * - Upper devices at L = 0.2 um for a lower threshold were slower.
      - More gate capacitance for little headroom gained.
      - Back to 0.13 um.
@@ -86,6 +99,125 @@ quarter-rate interface are listed below.
      - The divider is a symmetric loop.
      - The qrate bench starts it with an initial condition. The macro has
        no reset and needs none, because data_q is only read after lock.
+   * - The MCML-to-CMOS delay moved 6 to 14 ps for a 30 mV supply step.
+     - The inverters move about 3.5 % for 30 mV, and the amplifier's
+       current follows vdd through vbn.
+     - Four unit tails, a wider pair and one output inverter driven from
+       the amplifier (3.6 to 11.7 ps). A current-starved first inverter was
+       slower with no gain. The rest needs a supply-independent current and
+       is open.
+   * - The qrate and pd benches printed their intermediate measurements,
+       which were read as figures.
+     - ngspice prints every meas result.
+     - Crossings are found from the vectors after linearize.
    * - Device comments after a star were read as device parameters.
      - In ngspice a star starts a comment only at the start of a line.
      - In-line comments use a dollar sign.
+
+3. Ring, converter and loop filter
+==================================
+
+The failures met in the ring oscillator, its converter and bias, and the loop
+filter are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ring stayed at its balanced point.
+     - At 0.3 V of swing with nearly saturated loads the stage gain was
+       below the square root of 2.
+     - Swing raised to 0.4 V and a wider input pair.
+   * - fmax was 1.04 GHz at ss_hot (vco bench).
+     - A 0.3 um input pair has an fT of about 6 GHz there.
+     - A 0.13 um pair with 15 fF timing capacitors on each output.
+   * - The converter current stopped at about 85 uA at ss_hot.
+     - The PMOS diode and R_deg used up the headroom.
+     - A 20 um by 0.3 um PMOS and R_deg of 2.7 kohm.
+   * - fmin was about 0.85 GHz at ff_cold.
+     - A 1 um converter NMOS conducted at 0.3 V, over a 20 uA floor.
+     - A 0.3 um device and a 10 uA floor.
+   * - The ring bias loop oscillated at about 290 MHz.
+     - The amplifier was too fast for the load-gate pole.
+     - A slower amplifier with the feed-forward capacitor Cff as its
+       compensation.
+   * - A capacitor from vtp to vpl could not carry the proportional step.
+     - vpl must move about twice as far as vtp, and a capacitive divider
+       gives at most one.
+     - A copy of Iconv through a resistor Rf drives vpl through Cff.
+   * - The feed-forward diode made only 38 % of the needed load-gate slope
+       at ss_hot (pulse_response_pct 39).
+     - Its copy device dropped into triode there.
+     - The resistor copy above, whose drop tracks the swing reference over
+       corners (66 % at ss_hot).
+   * - The ring frequency moved 0.5 to 1.9 % for a 30 mV supply step.
+     - Ring-tail output conductance, the converter drain following vdd and
+       the bias current moving the swing reference.
+     - The converter NMOS and PMOS mirror are cascoded (0.24 to 1.68 %).
+       The remaining part is open and listed in signoff/pending.
+   * - The ring bias margin was 57 degrees at ff_cold with vctrl at 0.3 V
+       (stab bench).
+     - Cff of 0.5 pF left the amplifier's dominant pole too high at the
+       lowest ring current.
+     - Cff raised to 0.7 pF (62 degrees).
+   * - The stab bench printed ring margins from a loop that was never
+       driven.
+     - Its AC source settings were made before the loop's reset, which
+       restores them.
+     - The settings are made after each reset.
+   * - At tt the whole loop overshot by 0.35 UI after a half-UI start,
+       and its jitter over the last 150 UI was 206 ps (loop bench).
+     - With C1 of 25 pF the integral step was d/60, and during acquisition
+       the integral path built up more frequency than the proportional path
+       can slew against.
+     - C1 raised to 100 pF (integral step near d/240). The loop then locked
+       in 144 UI with 9.7 ps of jitter at tt.
+
+4. Charge pump
+==============
+
+The failures met in the charge pump are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pump's down current collapses to about 0.15 uA at ss_cold
+       (loop bench step deck) and its off down switch leaks 318 nA at
+       ff_cold with vctrl at 0.3 V (pump bench).
+     - The down switches are driven by NMOS followers from the MCML levels,
+       so their drive follows vdd. No vdd-following shift serves both
+       corners.
+     - Open. The whole loop still locks at ss_cold (69 UI) because the up
+       path and the leakage settle it, which leaves no margin.
+   * - A redesigned pump with a vss-referred level shifter fed from the
+       spare reference output (ib) had correct static currents at every
+       corner, but its level shifters took 340 to 560 ps (pump bench), and
+       with it the whole loop at tt did not lock within 460 UI: after a
+       first run of up pulses the decisions stayed balanced while the phase
+       drifted with the 0.2 % offset.
+     - The slow shifters are the likely cause. It was not established.
+     - The first pump (50 ps delay at tt) was kept, and its spare reference
+       input ends in a diode. The redesign's first steps are recorded
+       below.
+   * - In that redesign, replica levels were 20 to 70 mV off, putting the up
+       current 18 % high at the top of the window.
+     - Mirrors with unequal fingers and unequal drain voltages.
+     - Unit-finger mirrors and replicas that include the switch and its
+       tail.
+   * - In that redesign, the level shifter first took 600 to 900 ps and
+       passed only 40 to 60 % of the static charge per pulse.
+     - Each output swung 0.6 V with 20 uA into about 18 fF.
+     - A resistor between the two outputs sets a smaller swing.
+   * - The pump current over Iconv drifts by about 35 % over the window and
+       up exceeds down by 26 % at mid-window (pump bench, tt).
+     - The converter's PMOS mirror gained cascodes, and the pump's sources
+       copy vtn and vtp without them.
+     - Open: the pump needs a cascoded reference identical to the
+       converter's.

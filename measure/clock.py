@@ -7,6 +7,11 @@ from . import MeasurementError
 
 LOCK_BAND_UI = 0.15
 FINAL_WINDOW_UI = 150
+
+
+class NotLocked(MeasurementError):
+    """The clock is still outside the lock band in the final window."""
+
 LATEST_LOCK_UI = 250
 ERROR_FREE_UI = 50
 
@@ -55,7 +60,7 @@ def lock(edges, ui, reference, release, band=LOCK_BAND_UI, window=FINAL_WINDOW_U
     outside = np.nonzero(np.abs(phase - final) > band)[0]
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     if first >= after.size - window:
-        raise MeasurementError("the clock leaves the lock band inside the final window")
+        raise NotLocked("the clock leaves the lock band inside the final window")
     return {"lock_ui": (after[first] - release) / ui, "lock_time": float(after[first]),
             "final_phase_ui": final}
 

@@ -8,16 +8,14 @@ from gmid import Table, CORNERS
 # Targets
 # ----------------------------------------------------------------------
 UNIT_TAIL  = 0.2e-3   # A, unit MCML tail from vbn (w=10u l=0.3u ng=2)
-TAILS      = 2        # unit tails in the buffer
-GMID_PAIR  = 9.0      # 1/V, input pair at the crossing
-GMID_LOAD  = 7.0      # 1/V, mirror at the crossing
+TAILS      = 4        # unit tails in the buffer
+GMID_PAIR  = 8.3      # 1/V, input pair at the crossing
+GMID_LOAD  = 6.3      # 1/V, mirror at the crossing, short and fast
 L_MIN      = 0.13     # um
 LOAD       = 50e-15   # F, buffer output load
-FANOUT     = 2.0      # output inverter
 CGATE      = 1.04e-15 # F/um, switching gate capacitance with overlap at L = 0.13 um
-P_TO_N     = 2.0      # inverter width ratio
-FIRST_GATE = 10.5     # um, largest first inverter the amp node drives without a slower edge
-FIRST_P_N  = 3.2      # first inverter width ratio, threshold near the middle of the amp swing
+OUT_GATE   = 17.0     # um, output inverter gate the amp node slews in about 60 ps
+OUT_P_N    = 2.4      # output inverter width ratio, duty nearest 50 % over the corners
 
 
 def round_um(value):
@@ -33,16 +31,17 @@ def main():
     w_pair = round(tail / 2 / nmos.at_gm_id(L_MIN, 0.3, GMID_PAIR)["id_a"])
     w_mirror = round(tail / 2 / pmos.at_gm_id(L_MIN, 0.3, GMID_LOAD)["id_a"])
 
-    # inverters
-    gate_out = LOAD / FANOUT / CGATE
-    w_n2 = round(gate_out / (1 + P_TO_N))
-    w_n1 = round_um(FIRST_GATE / (1 + FIRST_P_N))
+    # output inverter, driven straight from the amplifier
+    w_n = round(OUT_GATE / (1 + OUT_P_N))
+    w_p = round(OUT_P_N * w_n)
+    amp_node = OUT_GATE * CGATE + 10e-15
 
     print(f"tail            {TAILS} unit tails, {tail * 1e3:.2f} mA, w = {TAILS * 10} um l = 0.3 um")
     print(f"input pair      w = {w_pair:6.2f} um  l = {L_MIN} um  (gm/ID {GMID_PAIR} at tt)")
     print(f"mirror          w = {w_mirror:6.2f} um  l = {L_MIN} um  (gm/ID {GMID_LOAD} at tt)")
-    print(f"first inverter  wn = {w_n1:5.2f} um  wp = {round_um(FIRST_P_N * w_n1):5.2f} um")
-    print(f"output inverter wn = {w_n2:5.2f} um  wp = {round_um(P_TO_N * w_n2):5.2f} um")
+    print(f"output inverter wn = {w_n:5.2f} um  wp = {w_p:5.2f} um, "
+          f"amp node {amp_node * 1e15:.0f} fF slewed at {tail / amp_node * 1e-12 * 1e3:.0f} mV/ps, "
+          f"load {LOAD * 1e15:.0f} fF")
 
     # headroom at the crossing: input common mode less the pair's vgs
     for corner, vdd in zip(CORNERS, (1.2, 1.08, 1.08, 1.32)):

@@ -48,7 +48,7 @@ w_down = W_TAIL_UNIT / K_PUMP
 w_up = W_PMOS_UNIT / K_PUMP
 print("mirrors")
 print(f"  Ip           {ip * 1e6:.2f} uA at Iconv = {I_LOCK * 1e6:.0f} uA")
-print(f"  down source  W = {w_down:.2f} um by ratio, {w_down * NARROW_CORRECTION:.2f} um drawn, L = 0.5 um")
+print(f"  down source  W = {w_down * NARROW_CORRECTION:.2f} um  L = 0.5 um  ({w_down:.2f} um by ratio, narrow-width corrected)")
 print(f"  up source    W = {w_up:.2f} um  L = 0.3 um")
 
 # ----------------------------------------------------------------------
@@ -79,3 +79,5 @@ print(f"  divider      2 x {R_DIVIDER / 1e3:.0f} kohm  rppd w = 1 um  l = {rppd_
 print(f"  hold cap     20 x 20 um  ({400 * CMIM_AREA * 1e12:.2f} pF)")
 print("force switch")
 print("  NMOS and PMOS W = 1 um  L = 0.2 um  (0.3 nA off at 105 C; L = 1 um leaked 1.5 nA)")
+print("reference input")
+print("  parking diode  W = 2.00 um  L = 1.0 um")

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * pump.sp  current-steering charge pump, Ip = Iconv/12
 * ----------------------------------------------------------------------
-.subckt pump upp upn dnp dnn vtn vtp vctrl test_en vdd vss
+.subckt pump upp upn dnp dnn vtn vtp vctrl test_en ib vdd vss
 
 * level shifters
 * Followers move the MCML pulses one Vgs down, so the on PMOS switch gets
@@ -40,5 +40,10 @@ xsuo vctrl su_n psrc vdd  sg13_lv_pmos w=2u   l=0.13u           $ to vctrl while
 xsud vmid su_p psrc vdd  sg13_lv_pmos w=2u   l=0.13u           $ as xsuo, to the dummy
 xsut vmid test_b psrc vdd sg13_lv_pmos w=2u  l=0.13u           $ grounded gate takes the current in test
 xsuf su_n test_b vdd  vdd sg13_lv_pmos w=1u  l=0.13u           $ holds the vctrl switch off in test
+
+* reference input
+* The followers need no reference current, so the spare bias output ends
+* in a diode that keeps its mirror in saturation.
+xib  ib   ib   vss   vss sg13_lv_nmos w=2u l=1u                  $ 10 uA diode
 
 .ends pump

@@ -8,14 +8,12 @@
 * ----------------------------------------------------------------------
 xbias   vdd vss ib_mcml ib_ring ib_conv ib_pump          bias
 xmcmlb  ib_mcml vbn vdd vss                              mcml_bias
-* spare reference output parked on a diode
-xspare  ib_pump ib_pump vss vss sg13_lv_nmos w=2u l=1u   $ keeps the spare mirror in saturation
 
 * ----------------------------------------------------------------------
 * Phase detector, pump and filter
 * ----------------------------------------------------------------------
 xpd     din_p din_n ckp ckn upp upn dnp dnn rdp rdn vbn vdd vss   pd
-xpump   upp upn dnp dnn vtn vtp vctrl test_en vdd vss             pump
+xpump   upp upn dnp dnn vtn vtp vctrl test_en ib_pump vdd vss     pump
 xfilter vctrl vss                                                 loop_filter
 xforce  vctrl_force vctrl test_en vdd vss                         force_switch
 

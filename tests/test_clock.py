@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.clock import jitter_pp, lock, phase_ui
+from measure.clock import NotLocked, jitter_pp, lock, phase_ui
 
 UI = 1e-9
 REFERENCE = 0.2e-9
@@ -114,5 +114,5 @@ def test_lock_refuses_short_run():
 
 def test_lock_refuses_unlocked_final_window():
     displacement = np.linspace(0, 3, 700)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(NotLocked):
         lock(clock(700, displacement), UI, REFERENCE, release=REFERENCE)
