@@ -29,7 +29,6 @@ def main():
     window = (time >= final[0]) & (time <= final[-1])
     report("jitter_pp_ps", jitter_pp(final, UI, trim["data_start"]) * 1e12)
     report("die_ripple_mv", float(np.ptp(wave["vdd"][window])) * 1e3)
-    report("free_offset_pct", trim["free_offset"] * 100)
     report("cpu_s", bench.cpu_seconds())
 
 

@@ -49,7 +49,17 @@ xwg    clkg vss  cparasitic c=3f
 xwgn   clkgn vss cparasitic c=3f
 
 * up and down gates
-xup    x    xn   clkg clkgn upp  upn  vbn vdd vss mcml_and
-xdown  x    xn   clkgn clkg dnp  dnn  vbn vdd vss mcml_and
+xup    x    xn   clkg clkgn ua   uan  vbn vdd vss mcml_and
+xdown  x    xn   clkgn clkg da   dan  vbn vdd vss mcml_and
+xwua   ua   vss  cparasitic c=2f
+xwuan  uan  vss  cparasitic c=2f
+xwda   da   vss  cparasitic c=2f
+xwdan  dan  vss  cparasitic c=2f
+
+* pump drivers
+* The symmetric gates swing only partly on at ss_hot when their inputs
+* are short, so a unit buffer restores the full level before the pump.
+xbu    ua   uan  upp  upn  vbn vdd vss mcml_buf
+xbdn   da   dan  dnp  dnn  vbn vdd vss mcml_buf
 
 .ends pd
