@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizes test unit signoff main clean
+.PHONY: all setup tables sizes test unit signoff blocks main clean
 
 all: sizes
 
@@ -38,6 +38,11 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# pump and quarter-rate benches, which no locked row reads
+blocks:
+	$(SIGNOFF) sim signoff/wavcdr.toml pump
+	$(SIGNOFF) sim signoff/wavcdr.toml qrate
 
 # ----------------------------------------------------------------------
 # Main job: whole loop at tt with its plot

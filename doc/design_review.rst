@@ -50,7 +50,9 @@ A covering run that does not exist yet is marked as pending.
      - Level-shifted drive of both steering pairs, dummies returned to a
        fixed mid-window bias.
      - pump bench over the window in all three states at every corner
-       (window_error_pct, leak_na).
+       (window_error_pct, leak_na), run by make blocks outside CI; the loop
+       bench's step deck prints ip_up_ua and ip_down_ua at every corner in
+       CI.
    * - R4
      - A constant-gm tail makes the MCML swing move about 2 times over
        corners, beyond the 1.6 times that the gates tolerate.
@@ -93,7 +95,8 @@ A covering run that does not exist yet is marked as pending.
        capture at ff_cold (hold slack -0.12 to +0.08 ns).
      - moderate
      - data_q is launched on the falling edge of clk_q.
-     - qrate bench (dq_min_ns, dq_max_ns) at every corner.
+     - qrate bench (dq_min_ns, dq_max_ns) at every corner, run by make
+       blocks outside CI because no locked row reads it.
    * - R10
      - The lane logic is absent from the transistor runs.
      - moderate

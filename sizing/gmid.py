@@ -57,3 +57,15 @@ def width_um(table, l_um, vds, gm_id, current_a):
 
 def ft_ghz(point):
     return point["gm_s"] / (2 * math.pi * point["cgg_f"]) / 1e9
+
+
+def vgs_at(table, l_um, vds, id_per_um):
+    """VGS that carries id_per_um in a 1 um wide device, by bisection."""
+    low, high = 0.0, 1.2
+    for _ in range(40):
+        mid = (low + high) / 2
+        if table.at_vgs(l_um, vds, mid)["id_a"] < id_per_um:
+            low = mid
+        else:
+            high = mid
+    return (low + high) / 2

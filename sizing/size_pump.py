@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------
 # size_pump.py  charge pump, force switch and their level shifters
 # ----------------------------------------------------------------------
-from gmid import CORNERS, Table, width_um
+from gmid import CORNERS, Table, vgs_at, width_um
 
 # ----------------------------------------------------------------------
 # Targets
@@ -27,17 +27,6 @@ NARROW_CORRECTION = 1.5
 
 def rppd_length(ohm, width_um):
     return ohm * width_um / RPPD_SQUARE
-
-
-def vgs_at(table, l_um, vds, id_per_um):
-    low, high = 0.0, 1.2
-    for _ in range(40):
-        mid = (low + high) / 2
-        if table.at_vgs(l_um, vds, mid)["id_a"] < id_per_um:
-            low = mid
-        else:
-            high = mid
-    return (low + high) / 2
 
 
 # ----------------------------------------------------------------------

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------
 import math
 
-from gmid import CORNERS, Table, width_um
+from gmid import CORNERS, Table, vgs_at, width_um
 
 # ----------------------------------------------------------------------
 # Targets and kit constants
@@ -42,17 +42,6 @@ def cmim_side(farad):
 
 def round_up(value, step):
     return math.ceil(value / step - 1e-9) * step
-
-
-def vgs_at(table, l_um, vds, id_per_um):
-    low, high = 0.0, 1.2
-    for _ in range(40):
-        mid = (low + high) / 2
-        if table.at_vgs(l_um, vds, mid)["id_a"] < id_per_um:
-            low = mid
-        else:
-            high = mid
-    return (low + high) / 2
 
 
 def res_factor(corner):
@@ -156,11 +145,20 @@ RING = {
 }
 F_LOCK = 0.998
 
-c1 = 25e-12
+# The table above predates the cascoded converter, so d and the lock
+# points printed here are estimates. The loop bench prints the d_pct and
+# vctrl_lock_v measured at each corner.
+#
+# C1 holds the integral step near d/240. At d/60 the whole loop at tt
+# overshot by 0.35 UI after a half-UI start, because the integral path
+# built up more frequency during acquisition than the proportional path
+# can slew against.
+c1 = 100e-12
+c1_units = 4
 c2 = 0.12e-12
 print("loop filter")
 print(f"  R1           {R1 / 1e3:.1f} kohm  rppd w = 2 um  l = {rppd_length(R1, 2):.1f} um")
-print(f"  C1           {cmim_side(c1):.0f} x {cmim_side(c1):.0f} um  ({c1 * 1e12:.0f} pF)")
+print(f"  C1           {c1_units} x {cmim_side(c1 / c1_units):.0f} x {cmim_side(c1 / c1_units):.0f} um  ({c1 * 1e12:.0f} pF)")
 print(f"  C2           {cmim_side(c2):.1f} x {cmim_side(c2):.1f} um  ({c2 * 1e12:.2f} pF)")
 print(f"  pump ratio   k = {K_PUMP}")
 print("  corner   vlock  KVCO/f   Iconv    Ip      d      integral  R1*C2")
