@@ -129,5 +129,9 @@ the design answers it.
        with the load gate still the cell delay barely moves, so frequency
        follows only through the replica bias loop and its lag adds dither.
      - The proportional step reaches the load gate directly through a
-       feed-forward path, and the replica loop keeps only the DC swing.
-     - vco bench pulse_response_pct and pulse_lag_ps; loop jitter row.
+       feed-forward path (a copy of Iconv through Rf drives the load gate
+       through Cff), and the replica loop keeps the DC swing. It makes 39 to
+       84 % of a control step immediate over the corners, so the case is
+       answered in part and the rest stays open.
+     - vco bench pulse_response_pct and pulse_lag_ps; loop jitter row;
+       signoff/pending (fast_path).
