@@ -42,7 +42,6 @@ class Corner:
             self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set; run this bench through signoff")
-        self.seed = os.environ.get("SIGNOFF_SEED", "")
         for path in (self.header, self.netlist):
             if not path.exists():
                 raise BenchError(f"{path} is missing")

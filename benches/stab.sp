@@ -121,7 +121,7 @@ end
 * ----------------------------------------------------------------------
 * Ring bias loop
 * ----------------------------------------------------------------------
-* worst margin over the low end, the middle and the high end of the window
+* worst margin over five points from the low end to the high end of the window
 set worst = 1000
 set nbad = 0
 foreach position 0 0.1 0.2 0.5 1

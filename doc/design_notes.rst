@@ -221,3 +221,40 @@ The failures met in the charge pump are listed below.
        copy vtn and vtp without them.
      - Open: the pump needs a cascoded reference identical to the
        converter's.
+
+5. Whole-loop benches
+=====================
+
+The failures met in the whole-loop benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The trim sweep read a control voltage that was still moving, and the
+       check missed the 0.2 % offset.
+     - C1 charges through the force switch, whose on-resistance is many
+       kilohms, so a forced step takes hundreds of nanoseconds.
+     - Each sweep point and check is its own run, and the control node
+       starts at the forced value from the operating point.
+   * - The first loop bench took about 12 CPU minutes at tt and retrimmed
+       by repeating the whole run.
+     - A 10 ps step limit over an 80 ns forced start, and retrims made
+       from the main run.
+     - Release at 30 ns, a 20 ps step limit, and 30 ns check runs before
+       the single main run (about 6 to 8 CPU minutes).
+   * - At ss_cold the loop bench stopped in the sweep.
+     - At 0.35 V the ring runs near 0.26 GHz and gave too few edges in the
+       window.
+     - A sweep point whose ring is too slow to count is dropped, as it lies
+       below every lock point; the trim still needs two points around the
+       target.
+   * - A run that did not lock stopped the loop bench, so the lock and
+       error rows went unmeasured.
+     - The lock measurement raised an error when the final window was not
+       settled.
+     - That case is its own exception, and the bench then reports the whole
+       run as acquisition, so the rows fail with figures.

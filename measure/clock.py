@@ -7,13 +7,12 @@ from . import MeasurementError
 
 LOCK_BAND_UI = 0.15
 FINAL_WINDOW_UI = 150
+LATEST_LOCK_UI = 250
+ERROR_FREE_UI = 50
 
 
 class NotLocked(MeasurementError):
     """The clock is still outside the lock band in the final window."""
-
-LATEST_LOCK_UI = 250
-ERROR_FREE_UI = 50
 
 
 def phase_ui(edges, ui, reference):
