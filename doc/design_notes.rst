@@ -245,7 +245,7 @@ The failures met in the whole-loop benches are listed below.
      - A 10 ps step limit over an 80 ns forced start, and retrims made
        from the main run.
      - Release at 30 ns, a 20 ps step limit, and 30 ns check runs before
-       the single main run (about 6 to 8 CPU minutes).
+       the single main run (5 to 7 CPU minutes a corner in CI).
    * - At ss_cold the loop bench stopped in the sweep.
      - At 0.35 V the ring runs near 0.26 GHz and gave too few edges in the
        window.
