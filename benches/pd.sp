@@ -47,8 +47,8 @@ rdn   dns  dn 50
 xpd   dp dn ckp ckn upp upn dnp dnn rdp rdn vbn vdd 0 pd
 
 * pump, its converter bias and the filter, held at mid-window
-xpump upp upn dnp dnn vtn vtp vctrl ten ib_pump vdd 0 pump
-xv2i  vctrl ib_conv vtn vtp vdd 0 v2i
+xpump upp upn dnp dnn vtn vtp vcp vctrl ten ib_pump vdd 0 pump
+xv2i  vctrl ib_conv vtn vtp vcp vdd 0 v2i
 xfilt vctrl 0 loop_filter
 rhold vctrl vmid 1k
 vmid  vmid 0 {vdd/2}

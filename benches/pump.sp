@@ -43,9 +43,9 @@ xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias
 xmb   ib_mcml ib_mcml 0 0 sg13_lv_nmos w=2u l=1u
 xmr   ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u
 vconv vdd vdd_conv 0
-xconv vctrl ib_conv vtn vtp vdd_conv 0 v2i
+xconv vctrl ib_conv vtn vtp vcp vdd_conv 0 v2i
 vpump vdd vdd_pump 0
-xpump upp upn dnp dnn vtn vtp vctrl test_en ib_pump vdd_pump 0 pump
+xpump upp upn dnp dnn vtn vtp vcp vctrl test_en ib_pump vdd_pump 0 pump
 xfilt vctrl 0 loop_filter
 xwvc  vctrl 0 cparasitic c=10f
 

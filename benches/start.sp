@@ -24,13 +24,13 @@ vconv ib_conv_out ib_conv 0
 vpump ib_pump_out ib_pump 0
 
 xmcml  ib_mcml vbn vdd 0 mcml_bias
-xv2i   vctrl ib_conv vtn vtp vdd 0 v2i
+xv2i   vctrl ib_conv vtn vtp vcp vdd 0 v2i
 xringb vtn vtp ib_ring vpl vdd 0 vco_bias
 * pump idle, driven by an MCML gate held at up and down low
 xr3    vdd inlo 0 rppd w=0.5u l=10u
 xr4    inlo 0   0 rppd w=0.5u l=30u
 xdrive inlo vdd mlo mhi vbn vdd 0 mcml_buf
-xpump  mlo mhi mlo mhi vtn vtp vctrl tlo ib_pump vdd 0 pump
+xpump  mlo mhi mlo mhi vtn vtp vcp vctrl tlo ib_pump vdd 0 pump
 vtlo   tlo 0 0
 
 * control node held mid-window by a divider

@@ -43,10 +43,10 @@ vdnn  dnn    0  {vdd}
 * ----------------------------------------------------------------------
 xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias
 xmb   ib_mcml vbn vdd 0 mcml_bias
-xconv vctrl ib_conv vtn vtp vdd 0 v2i
+xconv vctrl ib_conv vtn vtp vcp vdd 0 v2i
 xrb   vtn vtp ib_ring vpl vdd 0 vco_bias
 xvco  vtn vpl vbn en outp outn vdd 0 vco
-xpump upp upn dnp dnn vtn vtp vctrl test_en ib_pump vdd 0 pump
+xpump upp upn dnp dnn vtn vtp vcp vctrl test_en ib_pump vdd 0 pump
 xfilt vctrl 0 loop_filter
 xforce vctrl_force vctrl test_en vdd 0 force_switch
 

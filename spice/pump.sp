@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * pump.sp  current-steering charge pump, Ip = Iconv/12
 * ----------------------------------------------------------------------
-.subckt pump upp upn dnp dnn vtn vtp vctrl test_en ib vdd vss
+.subckt pump upp upn dnp dnn vtn vtp vcp vctrl test_en ib vdd vss
 
 * level shifters
 * Followers move the MCML pulses one Vgs down, so the on PMOS switch gets

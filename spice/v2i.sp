@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * v2i.sp  control voltage to ring tail current converter
 * ----------------------------------------------------------------------
-.subckt v2i vctrl ib vtn vtp vdd vss
+.subckt v2i vctrl ib vtn vtp vcp vdd vss
 
 * floor current
 xmb  ib   ib    vss  vss sg13_lv_nmos w=2u  l=1u               $ 10 uA diode

@@ -13,14 +13,14 @@ xmcmlb  ib_mcml vbn vdd vss                              mcml_bias
 * Phase detector, pump and filter
 * ----------------------------------------------------------------------
 xpd     din_p din_n ckp ckn upp upn dnp dnn rdp rdn vbn vdd vss   pd
-xpump   upp upn dnp dnn vtn vtp vctrl test_en ib_pump vdd vss     pump
+xpump   upp upn dnp dnn vtn vtp vcp vctrl test_en ib_pump vdd vss pump
 xfilter vctrl vss                                                 loop_filter
 xforce  vctrl_force vctrl test_en vdd vss                         force_switch
 
 * ----------------------------------------------------------------------
 * Converter and ring
 * ----------------------------------------------------------------------
-xv2i    vctrl ib_conv vtn vtp vdd vss                    v2i
+xv2i    vctrl ib_conv vtn vtp vcp vdd vss                v2i
 xringb  vtn vtp ib_ring vpl vdd vss                      vco_bias
 xvco    vtn vpl vbn en ckp ckn vdd vss                   vco
 
