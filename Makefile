@@ -48,8 +48,7 @@ blocks:
 # Main job: whole loop at tt with its plot
 # ----------------------------------------------------------------------
 main: setup
-	$(SIGNOFF) sim signoff/wavcdr.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/wavcdr.sim.loop/spec/loop/tt/main.txt doc/lock_tt.png
+	$(PYTHON) benches/main_job.py
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.prbs import prbs7  # noqa: E402
+from measure.response import phase_advance, step_response  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 UI = 1e-9
@@ -76,11 +77,29 @@ def data_points(bits, start, high, low, edge=EDGE):
     return points
 
 
-def data_sources(corner, bits, start):
-    """Differential MCML-level PRBS data through two 50 ohm sources."""
+def transition_points(centres, high, low, edge=EDGE):
+    """Piecewise-linear waveform that starts low and toggles at each centre."""
+    points, level = [(0.0, low)], low
+    for centre in centres:
+        new = high if level == low else low
+        points += [(centre - edge / 2, level), (centre + edge / 2, new)]
+        level = new
+    return points
+
+
+def data_sources(corner, bits, start, centres=None):
+    """Differential MCML-level data through two 50 ohm sources.
+
+    The data is the PRBS bits from start, or a toggle at each of the given
+    transition centres.
+    """
     high, low = corner.vdd, corner.vdd - MCML_SWING
-    positive = pwl(data_points(bits, start, high, low))
-    negative = pwl(data_points(1 - np.asarray(bits), start, high, low))
+    if centres is None:
+        positive = pwl(data_points(bits, start, high, low))
+        negative = pwl(data_points(1 - np.asarray(bits), start, high, low))
+    else:
+        positive = pwl(transition_points(centres, high, low))
+        negative = pwl(transition_points(centres, low, high))
     return "\n".join([
         f"vdp dsp 0 {positive}",
         f"vdn dsn 0 {negative}",
@@ -225,7 +244,7 @@ def sweep(corner, levels, bits, stop=SWEEP_STOP, phases=None):
         result.append((vctrl, frequency))
         if phases is not None:
             rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
-            phases.append(float(rises[-1] % UI))
+            phases.append(float(rises[-1]))
         note(f"sweep: vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
     return result
 
@@ -255,8 +274,8 @@ def solve(points, target):
 def trim(corner, offset, bits, checks=3, tolerance=0.0002):
     """Forced control voltage that puts the ring at (1 + offset) times the data rate.
 
-    Returns the voltage, the swept slope and the phase (modulo one UI) of the
-    ring's last rising edge before release in the accepted check run.
+    Returns the voltage, the swept slope, and the time of the ring's last
+    rising edge before release and its frequency in the accepted check run.
 
     A short three-point sweep over the lock points of all corners, widened to
     the window ends when it misses, then check runs that repeat the forced
@@ -277,7 +296,7 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002):
         measured = frequency * UI - 1
         note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
         if abs(measured - offset) <= tolerance:
-            return vforce, slope, phases[0]
+            return vforce, slope, phases[0], frequency
         vforce += (target - frequency) / slope
     raise MeasurementError(f"free-running offset {measured * 100:.3f} % after {checks} check runs")
 
@@ -317,12 +336,13 @@ def trimmed_run(corner, offset, bits, stop, near_lock=False, **options):
     the loop starts close to its lock phase. Otherwise the fixed DATA_START
     is used. The forced part of the run is measured again for the record.
     """
-    vforce, slope, ring_phase = trim(corner, offset, bits)
-    data_start = ring_phase + UI if near_lock else DATA_START
+    vforce, slope, last_rise, frequency = trim(corner, offset, bits)
+    data_start = last_rise % UI + UI if near_lock else DATA_START
     note(f"trim: vctrl_force {vforce:.4f} V, KVCO {slope / 1e9:.3f} GHz/V, data start {data_start * 1e12:.0f} ps")
     wave = loop_run(corner, "main", vforce, bits, stop, data_start=data_start, **options)
     free = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], RELEASE - CHECK_WINDOW, RELEASE)
-    return wave, {"vforce": vforce, "kvco": slope, "free_offset": free * UI - 1, "data_start": data_start}
+    return wave, {"vforce": vforce, "kvco": slope, "free_offset": free * UI - 1, "data_start": data_start,
+                  "last_rise": last_rise, "frequency": frequency}
 
 
 def cpu_seconds():
@@ -332,59 +352,138 @@ def cpu_seconds():
 
 
 # ----------------------------------------------------------------------
-# Proportional step
+# Proportional step and loop delay
 # ----------------------------------------------------------------------
-def proportional_step(corner, vctrl, kvco, frequency=1 / UI):
-    """d = KVCO x Ip x R1 / f from the pump and filter simulated at this corner.
+# One data transition after release, early or late of a chosen rising ring
+# edge, gives exactly one up or one down pulse through the whole macro. The
+# ring phase against a run with no transition gives the proportional step
+# and the delay from the sampling edge to half of the ring's response.
+PULSE_EDGE_AFTER = 3e-9
+PULSE_SETTLE = (3e-9, 11e-9)
+PULSE_STOP_AFTER = 12e-9
+PULSE_BIT = 20
+RING_STAGES = ("r1", "r2", "r3", "r4")
 
-    The pump runs from the real bias and converter with the control node held
-    at the lock voltage; R1 is the real part of the filter's impedance at
-    50 MHz, where C1 is nearly a short and C2 nearly open.
+
+def ring_crossings(wave, after=RELEASE - 5e-9):
+    """Every zero crossing of the four differential ring stages after a time, in time order.
+
+    The start from rest gives crossings a few femtoseconds apart, which
+    the window leaves out.
     """
-    high, low = corner.vdd, corner.vdd - MCML_SWING
+    times = []
+    for stage in RING_STAGES:
+        difference = wave[f"{stage}p"] - wave[f"{stage}n"]
+        for direction in ("rise", "fall"):
+            times.append(crossings(wave["time"], difference, 0.0, direction))
+    times = np.sort(np.concatenate(times))
+    return times[times >= after]
+
+
+def pulse_run(corner, name, vforce, transition):
+    """Loop released at RELEASE with constant data, then one transition (or none)."""
+    count = PULSE_BIT + int(PULSE_STOP_AFTER / UI) + int(PULSE_EDGE_AFTER / UI) + 4
+    bits = np.zeros(count, dtype=int)
+    if transition is None:
+        start = RELEASE
+    else:
+        bits[PULSE_BIT:] = 1
+        start = transition - PULSE_BIT * UI
+    stop = RELEASE + PULSE_EDGE_AFTER + PULSE_STOP_AFTER
     netlist = "\n".join([
-        ".param up=0 down=0",
-        f"vsup vdd 0 {corner.vdd}",
-        "xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias",
-        "xmb ib_mcml ib_mcml 0 0 sg13_lv_nmos w=2u l=1u",
-        "xmr ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u",
-        "xv2i vctrl ib_conv vtn vtp vcp vdd 0 v2i",
-        "xpump upp upn dnp dnn vtn vtp vcp vctrl test_en ib_pump vdd 0 pump",
-        f"vhold vctrl 0 {vctrl:.5f}",
-        "vtest test_en 0 0",
-        f"vupp upp_s 0 {{{high} - {MCML_SWING}*(1-up)}}",
-        f"vupn upn_s 0 {{{high} - {MCML_SWING}*up}}",
-        f"vdnp dnp_s 0 {{{high} - {MCML_SWING}*(1-down)}}",
-        f"vdnn dnn_s 0 {{{high} - {MCML_SWING}*down}}",
-        "rupp upp_s upp 50", "rupn upn_s upn 50", "rdnp dnp_s dnp 50", "rdnn dnn_s dnn 50",
-        "xfilter lf 0 loop_filter",
-        "iac 0 lf dc 0 ac 1",
-        "rdc lf 0 1g",
+        supply(corner),
+        macro(),
+        data_sources(corner, bits, start),
+        cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
+        cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE),
+        f"vforce force_src 0 {vforce:.5f}",
+        f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
     ])
-    steps = ["save vhold#branch lf"]
-    for name, up, down in (("neither", 0, 0), ("up", 1, 0), ("down", 0, 1)):
-        steps += [f"alterparam up={up}", f"alterparam down={down}", "reset",
-                  "tran 50p 20n", f"meas tran i_{name} avg i(vhold) from=10n to=20n",
-                  f"echo \"pump_{name} $&i_{name}\""]
-    steps += ["ac lin 1 50meg 50meg", "let r1 = real(v(lf))", "echo \"filter_r1 $&r1\""]
-    run(corner, "step", netlist, "\n".join(steps))
+    nodes = [f"xdut.xvco.{stage}{side}" for stage in RING_STAGES for side in "pn"]
+    control = "\n".join([
+        "save xdut.ckp xdut.ckn xdut.vctrl " + " ".join(nodes),
+        f"tran 5p {stop:.5g} 0 10p",
+        f"wrdata {name}.txt v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl) " + " ".join(f"v({n})" for n in nodes),
+    ])
+    folder = run(corner, name, netlist, control)
+    names = ["ckp", "ckn", "vctrl"] + [f"{stage}{side}" for stage in RING_STAGES for side in "pn"]
+    return read_wrdata(folder / f"{name}.txt", names)
+
+
+def loop_response(corner, vforce):
+    """Proportional step d of one up and one down pulse, and the loop delay, in the macro.
+
+    d is the ring's phase step over the half-UI pulse, so it counts the real
+    pulse charge, R1 and the ring's gain at the lock point. The loop delay
+    runs from the deciding clock edge at the detector (rising for up,
+    falling for down) to half of the ring's phase response.
+    """
+    reference = pulse_run(corner, "pulse_none", vforce, None)
+    clock = reference["ckp"] - reference["ckn"]
+    rises = crossings(reference["time"], clock, 0.0, "rise")
+    rises = rises[rises >= RELEASE + PULSE_EDGE_AFTER]
+    if rises.size < 2:
+        raise MeasurementError("the ring gives no clock edge after release")
+    sample = float(rises[0])
+    falls = crossings(reference["time"], clock, 0.0, "fall")
+    falls = falls[falls > sample]
+    base = ring_crossings(reference)
+    result = {}
+    for direction, transition, decision in (("up", sample - 0.25 * UI, sample),
+                                            ("down", sample + 0.25 * UI, float(falls[0]))):
+        wave = pulse_run(corner, f"pulse_{direction}", vforce, transition)
+        times, advance = phase_advance(base, ring_crossings(wave))
+        response = step_response(times, advance, decision,
+                                 decision + PULSE_SETTLE[0], decision + PULSE_SETTLE[1])
+        sign = 1 if direction == "up" else -1
+        if sign * response["step"] <= 0:
+            raise MeasurementError(f"a {direction} pulse moved the ring phase the wrong way "
+                                   f"({response['step'] * 1e12:+.2f} ps)")
+        late = reference["time"] >= reference["time"][-1] - 1e-9
+        result[direction] = {
+            "d_pct": abs(response["step"]) / (0.5 * UI) * 100,
+            "delay_ui": (response["half_time"] - decision) / UI,
+            "dv_mv": float(np.mean(wave["vctrl"][late]) - np.mean(reference["vctrl"][late])) * 1e3,
+        }
+        note(f"{direction} pulse: d {result[direction]['d_pct']:.3f} %, delay "
+             f"{result[direction]['delay_ui']:.3f} UI, vctrl {result[direction]['dv_mv']:+.3f} mV")
+    return result
+
+
+def filter_figures(corner):
+    """R1, C1 and C2 of the loop filter from its admittance at this corner."""
+    netlist = "\n".join([
+        "xfilter lf 0 loop_filter",
+        "vac lf 0 dc 0 ac 1",
+    ])
+    steps = []
+    for label, frequency in (("low", "100k"), ("high", "500meg")):
+        steps += [f"ac lin 1 {frequency} {frequency}",
+                  f"let g_{label} = real(-i(vac))", f"let b_{label} = imag(-i(vac))",
+                  f"echo \"filter_g_{label} $&g_{label}\"", f"echo \"filter_b_{label} $&b_{label}\""]
+    run(corner, "filter", netlist, "\n".join(steps))
     values = {}
-    for line in (corner.folder / "step.log").read_text(errors="replace").splitlines():
+    for line in (corner.folder / "filter.log").read_text(errors="replace").splitlines():
         fields = line.split()
-        if len(fields) == 2 and fields[0] in ("pump_neither", "pump_up", "pump_down", "filter_r1"):
+        if len(fields) == 2 and fields[0].startswith("filter_"):
             try:
                 values[fields[0]] = float(fields[1])
             except ValueError:
-                raise MeasurementError(f"step deck printed {line!r}")
-    if len(values) != 4:
-        raise MeasurementError(f"step deck gave only {sorted(values)}")
-    # current out of vhold's positive node is what the pump pushes into vctrl
-    up = values["pump_up"] - values["pump_neither"]
-    down = values["pump_neither"] - values["pump_down"]
-    if up <= 0 or down <= 0:
-        raise MeasurementError(f"pump currents have the wrong sign: up {up:.3g} A, down {down:.3g} A")
-    r1 = values["filter_r1"]
-    ip = (up + down) / 2
-    return {"ip_up_ua": up * 1e6, "ip_down_ua": down * 1e6, "r1_ohm": r1,
-            "leak_na": abs(values["pump_neither"]) * 1e9,
-            "d_pct": kvco * ip * r1 / frequency * 100}
+                raise MeasurementError(f"filter deck printed {line!r}")
+    keys = ["filter_g_low", "filter_b_low", "filter_g_high", "filter_b_high"]
+    if not all(key in values for key in keys):
+        raise MeasurementError(f"filter deck gave only {sorted(values)}")
+    # Y = 1 / (R1 + 1 / (j w C1)) + j w C2, solved by fixed-point steps
+    low = complex(values["filter_g_low"], values["filter_b_low"])
+    high = complex(values["filter_g_high"], values["filter_b_high"])
+    w_low, w_high = 2 * np.pi * 100e3, 2 * np.pi * 500e6
+    c2 = high.imag / w_high
+    for _ in range(20):
+        series = 1 / (low - 1j * w_low * c2)
+        c1 = -1 / (w_low * series.imag)
+        r1 = (1 / (high - 1j * w_high * c2)).real
+        c2 = (high - 1 / (r1 + 1 / (1j * w_high * c1))).imag / w_high
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise MeasurementError(f"filter values out of sign: R1 {r1:.3g}, C1 {c1:.3g}, C2 {c2:.3g}")
+    return {"r1_ohm": r1, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+            "r1c1_ui": r1 * c1 / UI, "r1c2_ui": r1 * c2 / UI}

@@ -16,6 +16,7 @@ from measure.prbs import prbs7
 
 RATE_OFFSET = -0.002       # ring below the data rate at release
 AFTER_RELEASE_UI = 460
+LOCK_WINDOW_UI = 50
 
 
 def measure_run(corner, wave, bits, data_start):
@@ -24,13 +25,17 @@ def measure_run(corner, wave, bits, data_start):
     edges = crossings(time, wave["rclk"], half, "rise")
     edges = edges[edges > RELEASE - 20 * UI]
 
+    locked_run = True
     try:
         acquired = lock(edges, UI, data_start, RELEASE)
     except NotLocked as failure:
-        # Report the whole run as acquisition, so that the lock and error
-        # rows fail with figures instead of going unmeasured.
+        # Report the whole run as acquisition and every bit of the 50 UI
+        # window as failed, so that the lock and error rows fail with
+        # figures instead of going unmeasured.
         note(f"no lock: {failure}")
-        acquired = {"lock_ui": float(AFTER_RELEASE_UI), "lock_time": RELEASE, "final_phase_ui": float("nan")}
+        locked_run = False
+        acquired = {"lock_ui": float(AFTER_RELEASE_UI), "lock_time": RELEASE,
+                    "final_phase_ui": float("nan"), "drift_ui": float("nan")}
     after = edges[edges >= RELEASE]
     final = after[-150:]
 
@@ -38,11 +43,13 @@ def measure_run(corner, wave, bits, data_start):
     index = edge_index(locked, UI, data_start)
     received = bits_at(time, wave["rdata"], half, locked)
     latency = align(received[-150:], index[-150:], bits)
-    window = locked < acquired["lock_time"] + 50 * UI
-    note(f"pattern latency {latency} bits, final phase {acquired['final_phase_ui']:.3f} UI")
+    window = locked < acquired["lock_time"] + LOCK_WINDOW_UI * UI
+    note(f"pattern latency {latency} bits, final phase {acquired['final_phase_ui']:.3f} UI, "
+         f"final drift {acquired['drift_ui']:.4f} UI")
+    lock_errors = errors(received[window], index[window], bits, latency) if locked_run else LOCK_WINDOW_UI
     return {
         "lock_ui": acquired["lock_ui"],
-        "lock_errors": errors(received[window], index[window], bits, latency),
+        "lock_errors": lock_errors,
         "retime_errors": errors(received, index, bits, latency),
         "jitter_pp_ps": jitter_pp(final, UI, data_start) * 1e12,
         "power_mw": mean_power(time, wave["vdd"], wave["idd"], final[0], final[-1]) * 1e3,
@@ -57,11 +64,21 @@ def main():
     stop = RELEASE + AFTER_RELEASE_UI * UI
     wave, trim = bench.trimmed_run(corner, RATE_OFFSET, bits, stop)
     result = measure_run(corner, wave, bits, trim["data_start"])
-    step = bench.proportional_step(corner, result["vctrl_lock_v"], trim["kvco"])
     for name, value in result.items():
         report(name, value)
-    for name in ("d_pct", "ip_up_ua", "ip_down_ua", "r1_ohm"):
-        report(name, step[name])
+
+    # proportional step and loop delay from single pulses at the lock point
+    response = bench.loop_response(corner, trim["vforce"])
+    loop_filter = bench.filter_figures(corner)
+    hold = (loop_filter["c1_pf"] + loop_filter["c2_pf"]) * 1e-12
+    report("d_pct", min(response["up"]["d_pct"], response["down"]["d_pct"]))
+    report("d_up_pct", response["up"]["d_pct"])
+    report("d_down_pct", response["down"]["d_pct"])
+    report("loop_delay_ui", max(response["up"]["delay_ui"], response["down"]["delay_ui"]))
+    report("q_up_fc", abs(response["up"]["dv_mv"]) * 1e-3 * hold * 1e15)
+    report("q_down_fc", abs(response["down"]["dv_mv"]) * 1e-3 * hold * 1e15)
+    for name in ("r1_ohm", "r1c1_ui", "r1c2_ui"):
+        report(name, loop_filter[name])
     report("free_offset_pct", trim["free_offset"] * 100)
     report("kvco_ghz_per_v", trim["kvco"] / 1e9)
     report("cpu_s", bench.cpu_seconds())

@@ -102,11 +102,11 @@ xldp data_load data_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 xwd  data_q 0 cparasitic c=7f
 
 * ----------------------------------------------------------------------
-* MCML-to-CMOS buffer at vdd and 30 mV above
+* MCML-to-CMOS buffer at vdd and 40 mV above
 * ----------------------------------------------------------------------
 * Each copy has its own bias chain and MCML source on its own supply, so
 * that the step moves the input levels and vbn as it would on the die.
-.param vstep = {vdd + 0.03}
+.param vstep = {vdd + 0.04}
 vstep vddx 0 {vstep}
 xbiasx vddx 0 ibx_mcml ibx_ring ibx_conv ibx_pump bias
 xmcmlx ibx_mcml vbnx vddx 0 mcml_bias

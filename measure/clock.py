@@ -9,6 +9,7 @@ LOCK_BAND_UI = 0.15
 FINAL_WINDOW_UI = 150
 LATEST_LOCK_UI = 250
 ERROR_FREE_UI = 50
+DRIFT_BOUND_UI = 0.07
 
 
 class NotLocked(MeasurementError):
@@ -37,14 +38,27 @@ def edge_index(edges, ui, reference):
     return np.round((edges - reference) / ui - phase_ui(edges, ui, reference)).astype(int)
 
 
+def drift_ui(edges, ui, reference, window=FINAL_WINDOW_UI):
+    """End-to-end movement of a straight-line fit of the phase over the last window edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < window:
+        raise MeasurementError(f"only {edges.size} clock edges, need {window}")
+    phase = phase_ui(edges, ui, reference)[-window:]
+    span = (edges[-window:] - edges[-window]) / ui
+    slope = np.polyfit(span, phase, 1)[0]
+    return float(slope * (span[-1] - span[0]))
+
+
 def lock(edges, ui, reference, release, band=LOCK_BAND_UI, window=FINAL_WINDOW_UI,
-         latest=LATEST_LOCK_UI, margin=ERROR_FREE_UI):
-    """Lock time after release, in UI, and the final mean phase.
+         latest=LATEST_LOCK_UI, margin=ERROR_FREE_UI, drift_bound=DRIFT_BOUND_UI):
+    """Lock time after release, in UI, the final mean phase and the final drift.
 
     Lock is the first edge after which every edge stays within band of the
-    mean phase of the last window UI. The run must reach release + latest +
-    margin + window, so that the final window never overlaps an allowed
-    acquisition.
+    mean phase of the last window UI. A clock whose fitted phase still moves
+    by more than drift_bound over that window is not locked, since a band
+    around its own mean would accept a slow frequency offset. The run must
+    reach release + latest + margin + window, so that the final window never
+    overlaps an allowed acquisition.
     """
     edges = np.asarray(edges, dtype=float)
     after = edges[edges >= release]
@@ -55,13 +69,16 @@ def lock(edges, ui, reference, release, band=LOCK_BAND_UI, window=FINAL_WINDOW_U
         raise MeasurementError(
             f"run covers {span:.0f} UI after release, needs {latest + margin + window}")
     phase = phase_ui(after, ui, reference)
+    drift = drift_ui(after, ui, reference, window)
+    if abs(drift) > drift_bound:
+        raise NotLocked(f"the phase still drifts {drift:+.3f} UI over the last {window} UI")
     final = float(np.mean(phase[-window:]))
     outside = np.nonzero(np.abs(phase - final) > band)[0]
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     if first >= after.size - window:
         raise NotLocked("the clock leaves the lock band inside the final window")
     return {"lock_ui": (after[first] - release) / ui, "lock_time": float(after[first]),
-            "final_phase_ui": final}
+            "final_phase_ui": final, "drift_ui": drift}
 
 
 def jitter_pp(edges, ui, reference, window=FINAL_WINDOW_UI):

@@ -25,3 +25,28 @@ def sampling_offset_ui(sample_edges, data_edges, ui):
     if np.count_nonzero(used) < 10:
         raise MeasurementError(f"only {np.count_nonzero(used)} sampling edges follow a transition")
     return float(np.mean(delay[used] - 0.5))
+
+
+def decision_point(delay, captured, resolution):
+    """Data-to-clock delay at which a flip-flop stops capturing the new bit.
+
+    delay is data crossing minus clock crossing at the flip-flop inputs,
+    captured is 1 where the bit after that transition was taken. Earlier
+    data must be captured and later data missed; a boundary that is not one
+    clean step, or lies outside the swept delays, is refused.
+    """
+    delay = np.asarray(delay, dtype=float)
+    captured = np.asarray(captured, dtype=int)
+    if delay.size != captured.size or delay.size < 4:
+        raise MeasurementError("too few transitions to find the decision point")
+    taken = delay[captured == 1]
+    missed = delay[captured == 0]
+    if taken.size == 0 or missed.size == 0:
+        raise MeasurementError("the decision point lies outside the swept delays")
+    if taken.max() >= missed.min():
+        raise MeasurementError(
+            f"captures and misses overlap from {missed.min() * 1e12:.1f} to {taken.max() * 1e12:.1f} ps")
+    if missed.min() - taken.max() > resolution:
+        raise MeasurementError(
+            f"the sweep leaves a {1e12 * (missed.min() - taken.max()):.1f} ps gap at the decision point")
+    return float((taken.max() + missed.min()) / 2)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.clock import NotLocked, jitter_pp, lock, phase_ui
+from measure.clock import NotLocked, drift_ui, jitter_pp, lock, phase_ui
 
 UI = 1e-9
 REFERENCE = 0.2e-9
@@ -116,3 +116,48 @@ def test_lock_refuses_unlocked_final_window():
     displacement = np.linspace(0, 3, 700)
     with pytest.raises(NotLocked):
         lock(clock(700, displacement), UI, REFERENCE, release=REFERENCE)
+
+
+# Drift
+def test_lock_refuses_clock_off_by_a_tenth_of_a_percent():
+    edges = REFERENCE + np.arange(700) * UI * 1.001
+    with pytest.raises(NotLocked):
+        lock(edges, UI, REFERENCE, release=REFERENCE)
+
+
+def test_lock_refuses_slow_drift_in_both_directions():
+    for sign in (1, -1):
+        edges = REFERENCE + np.arange(700) * UI * (1 + sign * 0.0006)
+        with pytest.raises(NotLocked):
+            lock(edges, UI, REFERENCE, release=REFERENCE)
+
+
+def test_drift_of_known_offset():
+    edges = REFERENCE + np.arange(700) * UI * 1.0004
+    assert drift_ui(edges, UI, REFERENCE) == pytest.approx(0.0596, abs=1e-3)
+    edges = REFERENCE + np.arange(700) * UI * 0.9996
+    assert drift_ui(edges, UI, REFERENCE) == pytest.approx(-0.0596, abs=1e-3)
+
+
+def test_lock_of_exponential_settling():
+    # phase 0.5 exp(-n / 60) is inside 0.15 UI from n = 60 ln(0.5 / 0.15) = 72.24,
+    # so edge 73 is the first, half a UI after release plus its own phase
+    index = np.arange(700)
+    edges = clock(700, 0.5 * np.exp(-index / 60.0))
+    result = lock(edges, UI, REFERENCE, release=REFERENCE - 0.5 * UI)
+    assert result["lock_ui"] == pytest.approx(73.5 + 0.5 * np.exp(-73 / 60.0), abs=1e-6)
+    assert abs(result["drift_ui"]) < 1e-4
+
+
+def test_lock_accepts_dither_and_pattern_wander():
+    # 16 ps of dither and a 20 ps peak wander at the PRBS7 period, inside the
+    # 40 ps jitter row, at the phase where the line fit moves most
+    index = np.arange(700)
+    worst = 0.0
+    for start in np.linspace(0, 2 * np.pi, 16, endpoint=False):
+        displacement = 0.008 * np.where(index % 2, 1, -1) + 0.012 * np.sin(2 * np.pi * index / 127 + start)
+        edges = clock(700, displacement)
+        result = lock(edges, UI, REFERENCE, release=REFERENCE - 0.5 * UI)
+        assert result["lock_ui"] < 0.55
+        worst = max(worst, abs(result["drift_ui"]))
+    assert 0.005 < worst < 0.07

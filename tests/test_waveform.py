@@ -6,7 +6,7 @@ import pytest
 
 from measure import MeasurementError
 from measure.edges import bits_at, crossings
-from measure.offset import sampling_offset_ui
+from measure.offset import decision_point, sampling_offset_ui
 from measure.power import mean_power
 from measure.waveform import read_wrdata
 
@@ -99,3 +99,35 @@ def test_mean_power_refuses_window_outside():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasurementError):
         mean_power(time, time, time, 0, 2e-9)
+
+
+# Decision point
+def test_decision_point_of_known_flip_flop():
+    delay = np.arange(-30, 31, 3) * 1e-12
+    captured = (delay < 7.5e-12).astype(int)
+    assert decision_point(delay, captured, 4e-12) == pytest.approx(7.5e-12, abs=1e-15)
+
+
+def test_decision_point_in_any_order():
+    delay = np.arange(-30, 31, 3) * 1e-12
+    captured = (delay < -4.5e-12).astype(int)
+    order = np.random.default_rng(3).permutation(delay.size)
+    assert decision_point(delay[order], captured[order], 4e-12) == pytest.approx(-4.5e-12, abs=1e-15)
+
+
+def test_decision_point_refuses_reversed_sense():
+    delay = np.arange(-30, 31, 3) * 1e-12
+    with pytest.raises(MeasurementError):
+        decision_point(delay, (delay > 0).astype(int), 4e-12)
+
+
+def test_decision_point_refuses_sweep_that_misses_it():
+    delay = np.arange(-30, 31, 3) * 1e-12
+    with pytest.raises(MeasurementError):
+        decision_point(delay, np.ones(delay.size, dtype=int), 4e-12)
+
+
+def test_decision_point_refuses_coarse_gap():
+    delay = np.array([-30, -20, 20, 30]) * 1e-12
+    with pytest.raises(MeasurementError):
+        decision_point(delay, np.array([1, 1, 0, 0]), 4e-12)
