@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizes test unit signoff blocks main clean
+.PHONY: all setup tables sizes test unit signoff blocks crossings main clean
 
 all: sizes
 
@@ -43,6 +43,11 @@ signoff:
 blocks:
 	$(SIGNOFF) sim signoff/wavcdr.toml pump
 	$(SIGNOFF) sim signoff/wavcdr.toml qrate
+
+# block benches at the crossings of the ranges, outside CI; a miss is
+# recorded in doc/crossings.rst, so the target does not stop on it
+crossings:
+	-$(SIGNOFF) run signoff/crossings/crossings.toml
 
 # ----------------------------------------------------------------------
 # Main job: whole loop at tt with its plot

@@ -439,11 +439,12 @@ def loop_response(corner, vforce):
         if sign * response["step"] <= 0:
             raise MeasurementError(f"a {direction} pulse moved the ring phase the wrong way "
                                    f"({response['step'] * 1e12:+.2f} ps)")
-        late = reference["time"] >= reference["time"][-1] - 1e-9
+        end = reference["time"][-1]
+        late = [np.mean(run["vctrl"][run["time"] >= end - 1e-9]) for run in (wave, reference)]
         result[direction] = {
             "d_pct": abs(response["step"]) / (0.5 * UI) * 100,
             "delay_ui": (response["half_time"] - decision) / UI,
-            "dv_mv": float(np.mean(wave["vctrl"][late]) - np.mean(reference["vctrl"][late])) * 1e3,
+            "dv_mv": float(late[0] - late[1]) * 1e3,
         }
         note(f"{direction} pulse: d {result[direction]['d_pct']:.3f} %, delay "
              f"{result[direction]['delay_ui']:.3f} UI, vctrl {result[direction]['dv_mv']:+.3f} mV")

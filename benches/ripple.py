@@ -13,7 +13,8 @@ from measure.edges import crossings
 from measure.prbs import prbs7
 
 RIPPLE = (0.030, 50e6, 1e-9)   # peak to peak, frequency, edge
-AFTER_RELEASE_UI = 250         # near-locked start: 100 UI to settle, 150 measured
+AFTER_RELEASE_UI = 250         # near-locked start: about 100 UI to settle, 150 measured
+SETTLE_UI = 95                 # least settling before the measured window
 
 
 def main():
@@ -24,7 +25,7 @@ def main():
     time = wave["time"]
     edges = crossings(time, wave["rclk"], corner.vdd / 2, "rise")
     final = edges[edges >= RELEASE][-150:]
-    if final[0] < RELEASE + 95 * UI:
+    if final[0] < RELEASE + SETTLE_UI * UI:
         raise MeasurementError("too few edges after the settling time")
     window = (time >= final[0]) & (time <= final[-1])
     report("jitter_pp_ps", jitter_pp(final, UI, trim["data_start"]) * 1e12)

@@ -22,10 +22,13 @@ NODES = ("xdut.xpd.d", "xdut.xpd.dbar", "xdut.xpd.c", "xdut.xpd.cbar")
 # With the loop held open the ring runs at the trimmed rate, and one data
 # transition every two periods steps across its falling edge at the
 # flip-flop in 3 ps steps. Whether each new bit was taken gives the
-# flip-flop's own decision point on the same mismatch sample.
+# flip-flop's own decision point on the same mismatch sample. A first run
+# with the transitions near the edges measures where they really arrive,
+# because the ring's rate in test mode depends on the data activity.
 SWEEP_STEP = 3e-12
-SWEEP = np.arange(-45, 46, 3) * 1e-12
+SWEEP = np.arange(-36, 37, 3) * 1e-12
 SWEEP_START = RELEASE + 2e-9
+DECISION_NODES = ("xdut.xpd.d", "xdut.xpd.dbar", "xdut.xpd.c", "xdut.xpd.cbar", "xdut.rdp", "xdut.rdn")
 
 
 def nearest_before(times, references):
@@ -63,12 +66,8 @@ def path_delays(wave, bits, data_start):
     }
 
 
-def flip_flop_offset(corner, trim, delays):
-    """Decision point of the retiming flip-flop, data minus clock crossing, in seconds."""
-    period = 1 / trim["frequency"]
-    first = int(np.ceil((SWEEP_START - trim["last_rise"]) / period))
-    rises = trim["last_rise"] + (first + 2 * np.arange(SWEEP.size)) * period
-    centres = rises + delays["half"] + delays["clock"] - delays["data"] + SWEEP
+def toggle_run(corner, trim, name, centres):
+    """Loop held open at the trimmed point, data toggling at the given centres."""
     stop = centres[-1] + 2 * UI
     netlist = "\n".join([
         bench.supply(corner),
@@ -79,30 +78,46 @@ def flip_flop_offset(corner, trim, delays):
         f"vforce force_src 0 {trim['vforce']:.5f}",
         f"rforce force_src vctrl_force {bench.FORCE_IMPEDANCE}",
     ])
-    nodes = list(NODES) + ["xdut.rdp", "xdut.rdn"]
     control = "\n".join([
-        "save " + " ".join(nodes),
+        "save " + " ".join(DECISION_NODES),
         f"tran 5p {stop:.5g} 0 10p",
-        "wrdata decision.txt " + " ".join(f"v({node})" for node in nodes),
+        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in DECISION_NODES),
     ])
-    folder = bench.run(corner, "decision", netlist, control)
-    wave = bench.read_wrdata(folder / "decision.txt", ["d", "dbar", "c", "cbar", "rdp", "rdn"])
+    folder = bench.run(corner, name, netlist, control)
+    return bench.read_wrdata(folder / f"{name}.txt", ["d", "dbar", "c", "cbar", "rdp", "rdn"])
+
+
+def decisions(wave, count):
+    """Data arrival minus nearest clock fall at the flip-flop, and whether each new bit was taken."""
     time = wave["time"]
     clock_falls = crossings(time, wave["c"] - wave["cbar"], 0.0, "fall")
     data = wave["d"] - wave["dbar"]
     arrivals = [(t, 1) for t in crossings(time, data, 0.0, "rise")]
     arrivals += [(t, 0) for t in crossings(time, data, 0.0, "fall")]
-    arrivals = [(t, new) for t, new in arrivals if t >= SWEEP_START - UI]
-    if len(arrivals) < SWEEP.size:
-        raise MeasurementError(f"only {len(arrivals)} of {SWEEP.size} data transitions reached the flip-flop")
+    arrivals = sorted((t, new) for t, new in arrivals if t >= SWEEP_START - UI)
+    if len(arrivals) != count:
+        raise MeasurementError(f"{len(arrivals)} of {count} data transitions reached the flip-flop")
     delay, captured = [], []
-    for arrival, new in sorted(arrivals):
+    for arrival, new in arrivals:
         edge = clock_falls[int(np.argmin(np.abs(clock_falls - arrival)))]
         if edge + 0.9 * UI > time[-1]:
             raise MeasurementError("the run ends before the last decision is read")
         taken = bits_at(time, wave["rdp"] - wave["rdn"], 0.0, [edge + 0.9 * UI])[0]
         delay.append(arrival - edge)
         captured.append(int(taken == new))
+    return np.array(delay), np.array(captured)
+
+
+def flip_flop_offset(corner, trim, delays):
+    """Decision point of the retiming flip-flop, data minus clock crossing, in seconds."""
+    period = 1 / trim["frequency"]
+    first = int(np.ceil((SWEEP_START - trim["last_rise"]) / period))
+    rises = trim["last_rise"] + (first + 2 * np.arange(SWEEP.size)) * period
+    guess = rises + delays["half"] + delays["clock"] - delays["data"]
+    placed, _ = decisions(toggle_run(corner, trim, "decision_place", guess), SWEEP.size)
+    if np.max(np.abs(placed)) > 0.4 * UI:
+        raise MeasurementError("the placing run put a transition more than 0.4 UI from its clock edge")
+    delay, captured = decisions(toggle_run(corner, trim, "decision", guess - placed + SWEEP), SWEEP.size)
     return decision_point(delay, captured, SWEEP_STEP + 1e-12)
 
 

@@ -49,10 +49,9 @@ A covering run that does not exist yet is marked as pending.
      - serious
      - Level-shifted drive of both steering pairs, dummies returned to a
        fixed mid-window bias.
-     - pump bench over the window in all three states at every corner
-       (window_error_pct, leak_na), run by make blocks outside CI; the loop
-       bench's step deck prints ip_up_ua and ip_down_ua at every corner in
-       CI.
+     - pump bench at three points of the window in all three states at
+       every corner in CI (rows pump_charge_match, pump_charge,
+       pump_leakage); loop bench d_up_pct and d_down_pct.
    * - R4
      - A constant-gm tail makes the MCML swing move about 2 times over
        corners, beyond the 1.6 times that the gates tolerate.
@@ -95,8 +94,8 @@ A covering run that does not exist yet is marked as pending.
        capture at ff_cold (hold slack -0.12 to +0.08 ns).
      - moderate
      - data_q is launched on the falling edge of clk_q.
-     - qrate bench (dq_min_ns, dq_max_ns) at every corner, run by make
-       blocks outside CI because no locked row reads it.
+     - qrate bench dq_min_ns and dq_max_ns at every corner in CI (rows
+       data_q_launch and data_q_delay).
    * - R10
      - The lane logic is absent from the transistor runs.
      - moderate
@@ -135,3 +134,121 @@ the design answers it.
        answered in part and the rest stays open.
      - vco bench pulse_response_pct and pulse_lag_ps; loop jitter row;
        signoff/pending (fast_path).
+
+3. Review after the first whole loop
+====================================
+
+The first whole loop was run again from a clean clone, its waveforms were
+read, and the revised plan was reviewed once more against the built
+circuits. The findings are listed in the table below with the fix made and
+the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ss_hot and ss_cold the recovered-clock phase drifts about 1 ps
+       per UI for the whole run, yet the lock measurement declared it
+       locked, because the phase stays within 0.15 UI of its own mean over
+       the last 150 UI.
+     - serious
+     - A straight-line fit of the phase over the last 150 UI that moves by
+       more than 0.07 UI fails the lock, and the lock and error rows then
+       fail with figures.
+     - tests/test_clock.py (clocks drifting 0.1 % and 0.06 % both ways
+       fail, an exponential settling locks at its known edge, dither with
+       a wander at the PRBS7 period passes); lock row at every corner.
+   * - Q2
+     - A 40 mV die step moves the ring by about 1.2 % for several
+       nanoseconds while the loop slews at most d/4, so rclk follows the
+       50 MHz ripple.
+     - serious
+     - d raised to 2.0 to 3.0 %; ring budget of 30 ps extra phase in
+       10 ns and no 2 ns stretch faster than 0.4 % after a 40 mV step.
+     - vco bench step_phase_ps and step_peak_pct at every corner (rows
+       ring_supply_phase and ring_supply_peak); ripple_jitter row.
+   * - Q3
+     - The down pump's drive follows vdd, so the down current collapses at
+       the slow corners.
+     - serious
+     - Down switches driven from vss-referred pulses, up switches from
+       vdd-referred pulses, dummy held at vctrl, sources copied from the
+       converter's cascoded mirror.
+     - pump bench charge figures at every corner (rows pump_charge_match,
+       pump_charge, pump_leakage); loop bench d_up_pct and d_down_pct.
+   * - Q4
+     - The ring's swing reference and tail current follow vdd.
+     - serious
+     - Swing reference from a current that does not follow vdd, and a
+       tail current held against supply.
+     - vco bench supply_pct_per_30mv, step_phase_ps and step_peak_pct.
+   * - Q5
+     - The pump and quarter-rate benches were run only by a make target.
+     - moderate
+     - Rows of the project's own on their budgets in signoff/wavcdr.toml,
+       so CI runs them at every corner.
+     - rows pump_* and data_q_*, output_duty, output_supply.
+   * - Q6
+     - The static phase offset left out the retiming flip-flop's own
+       decision offset.
+     - moderate
+     - The spo bench finds the flip-flop's decision point on the same
+       mismatch sample, from one data transition every two periods stepped
+       across the retiming edge in 3 ps steps with the loop held open, and
+       adds it to the edge offset.
+     - spo row, eight fixed-seed samples; tests/test_waveform.py for the
+       decision point.
+   * - Q7
+     - A wide d window dithers too much at its top when the loop delay
+       reaches 1.8 UI at the slowest corner.
+     - serious
+     - d of 2.0 to 3.0 % and a loop delay under 1 UI at every corner.
+     - loop bench d_pct and loop_delay_ui at every corner (rows
+       loop_gain_low, loop_gain_high, loop_delay); jitter row.
+   * - Q8
+     - A ring budget that scales with d lets the ripple sum reach 77 ps.
+     - serious
+     - A fixed ring budget with a peak bound.
+     - rows ring_supply_phase and ring_supply_peak; ripple_jitter row.
+   * - Q9
+     - An integral step of d/40 overshoots at capture from 0.5 UI.
+     - serious
+     - R1 x C1 of at least 120 UI, with d raised through Ip.
+     - loop bench r1c1_ui at every corner (row integral_step); lock row.
+   * - Q10
+     - Matched static currents can still differ by 11 to 14 % in pulse
+       charge.
+     - serious
+     - The pump bench drives single half-UI pulses through the detector's
+       own gates and buffers, and the loop bench counts d from the ring's
+       phase step after one real up and one real down pulse, taking the
+       weaker.
+     - pump bench charge figures; loop bench d_pct, d_up_pct, d_down_pct,
+       q_up_fc and q_down_fc.
+   * - Q11
+     - A drift bound of 0.02 UI would refuse loops well inside the jitter
+       row.
+     - moderate
+     - The bound is 0.07 UI.
+     - tests/test_clock.py (dither and pattern-period wander inside the
+       jitter row pass at every phase of the wander).
+   * - Q12
+     - The down source has no NMOS cascode reference to copy.
+     - moderate
+     - A PMOS copy of the converter's mirror into a low-voltage cascoded
+       NMOS reference at the down source's own drain voltage.
+     - pump bench over the window at every corner.
+   * - Q13
+     - One input pair cannot hold the dummy at vctrl over the window at
+       1.08 V.
+     - moderate
+     - A unity-gain buffer with complementary inputs and about 0.5 pF of
+       hold capacitance.
+     - pump bench buffer_offset_mv (row pump_buffer_offset); stab bench
+       pump_pm_deg (row pump_buffer_stability).
