@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizes test unit signoff blocks main clean
+.PHONY: all setup tables sizes layout layout-png test unit signoff blocks main clean
 
 all: sizes
 
@@ -26,14 +26,23 @@ sizes:
 	done
 
 # ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/pd.py --out build/layout/pd.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/layout/pd.gds doc/pd_layout.png
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-test: setup sizes unit signoff
+test: setup sizes layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

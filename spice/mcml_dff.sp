@@ -5,8 +5,6 @@
 
 * master transparent while ck is low
 xmaster d  dn ckn ck  m  mn vbn vdd vss mcml_latch
-xwm     m  vss cparasitic c=2f
-xwmn    mn vss cparasitic c=2f
 
 * slave transparent while ck is high
 xslave  m  mn ck  ckn q  qn vbn vdd vss mcml_latch

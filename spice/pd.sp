@@ -5,8 +5,6 @@
 
 * data buffer
 xbd    dp   dn   d    dbar vbn vdd vss mcml_buf
-xwd    d    vss  cparasitic c=4f
-xwdb   dbar vss  cparasitic c=4f
 
 * clock buffer
 * Three unit buffers in parallel drive the four clock pairs and the
@@ -18,22 +16,14 @@ xrs    vdd  vck  vss  rppd w=9u l=5.5u                  $ R_L/9 carrying three t
 xbc1   ckp  ckn  c    cbar vbn vck vss mcml_buf
 xbc2   ckp  ckn  c    cbar vbn vck vss mcml_buf
 xbc3   ckp  ckn  c    cbar vbn vck vss mcml_buf
-xwc    c    vss  cparasitic c=6f
-xwcb   cbar vss  cparasitic c=6f
 
 * samplers
 * The falling-edge flip-flop gives the retimed data s2 on rdp and rdn.
 xff1   d    dbar c    cbar s1   s1n  vbn vdd vss mcml_dff
 xff2   d    dbar cbar c    rdp  rdn  vbn vdd vss mcml_dff
-xws1   s1   vss  cparasitic c=3f
-xws1n  s1n  vss  cparasitic c=3f
-xws2   rdp  vss  cparasitic c=3f
-xws2n  rdn  vss  cparasitic c=3f
 
 * transition detect
 xxor   s1   s1n  rdp  rdn  x    xn   vbn vdd vss mcml_xor
-xwx    x    vss  cparasitic c=3f
-xwxn   xn   vss  cparasitic c=3f
 
 * gating clock
 * The replica latch is held transparent and the replica exclusive-or has
@@ -43,18 +33,10 @@ xwxn   xn   vss  cparasitic c=3f
 * 50 ps at tt and the gates follow x.
 xrl    c    cbar vdd  vss  cl   cln  vbn vdd vss mcml_latch
 xrx    cl   cln  vss  vdd  clkg clkgn vbn vdd vss mcml_xor
-xwcl   cl   vss  cparasitic c=2f
-xwcln  cln  vss  cparasitic c=2f
-xwg    clkg vss  cparasitic c=3f
-xwgn   clkgn vss cparasitic c=3f
 
 * up and down gates
 xup    x    xn   clkg clkgn ua   uan  vbn vdd vss mcml_and
 xdown  x    xn   clkgn clkg da   dan  vbn vdd vss mcml_and
-xwua   ua   vss  cparasitic c=2f
-xwuan  uan  vss  cparasitic c=2f
-xwda   da   vss  cparasitic c=2f
-xwdan  dan  vss  cparasitic c=2f
 
 * pump drivers
 * The symmetric gates swing only partly on at ss_hot when their inputs

@@ -1,0 +1,467 @@
+# ----------------------------------------------------------------------
+# pd.py  gdstk layout of the multi-point phase detector
+# ----------------------------------------------------------------------
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------
+# Layers and rules (um)
+# ----------------------------------------------------------------------
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+METAL   = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
+PIN     = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
+TEXT    = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+VIA     = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+
+GRID       = 0.005
+CUT        = 0.16                  # contact
+VIA_SIZE   = 0.19
+WIRE       = 0.20                  # Metal2 to Metal4 wires
+PIN_PITCH  = 0.51                  # least distance between two verticals
+TRACK      = 0.45                  # Metal3 track pitch
+PART_GAP   = 0.40
+RAIL_GAP   = 0.60
+RAIL       = 1.40
+STRAP      = 1.40
+TAP_PITCH  = 6.0
+PIN_Y      = 0.25                  # via on a source or drain strip
+GATE_Y     = -0.32                 # gate contact below the active
+BAR        = (-0.52, -0.12)        # gate bar, kept 0.12 clear of the active
+
+PORTS = ["dp", "dn", "ckp", "ckn", "upp", "upn", "dnp", "dnn",
+         "rdp", "rdn", "vbn", "vdd", "vss"]
+PROBED = ["x", "xn"]
+CENTRED = ["c", "cbar", "d", "dbar"]
+SCHEMATICS = ["pd", "mcml_dff", "mcml_latch", "mcml_xor", "mcml_and", "mcml_buf"]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# ----------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------
+def read_subcircuits():
+    cells = {}
+    for name in SCHEMATICS:
+        current = None
+        for raw in (ROOT / "spice" / f"{name}.sp").read_text().splitlines():
+            line = raw.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = words[1]
+                cells[current] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current and words[0][0] in "xX":
+                cells[current][1].append(words)
+    return cells
+
+
+def flatten(cells, cell, prefix, netmap, devices):
+    ports, instances = cells[cell]
+    for words in instances:
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=") for word in words[1:] if "=" in word)
+        model = nodes.pop()
+        nets = [netmap.get(node, prefix + node) for node in nodes]
+        path = prefix + words[0]
+        if model in cells:
+            inner = dict(zip(cells[model][0], nets))
+            flatten(cells, model, path + ".", inner, devices)
+        elif model != "cparasitic":
+            devices[path] = (model, nets, params)
+    return devices
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+# ----------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------
+class Kit:
+    """PCells drawn by KLayout one at a time, then read into gdstk."""
+
+    def __init__(self):
+        root = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+        sys.path += [root, root + "/pycell4klayout-api/source/python"]
+        import klayout.db
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.db = klayout.db
+        self.cells = {}
+        self.shapes = {}
+
+    def device(self, kind, **params):
+        key = (kind,) + tuple(sorted(params.items()))
+        if key in self.cells:
+            return self.cells[key], self.shapes[key]
+        name = kind + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+        name = name.replace(".", "p").replace("u", "")
+        layout = self.db.Layout()
+        made = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+        flat = layout.create_cell(name)
+        flat.copy_tree(made)
+        shapes = {}
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            found = []
+            for shape in flat.shapes(index).each():
+                if not shape.is_text():
+                    box = shape.bbox()
+                    found.append((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+            shapes[(info.layer, info.datatype)] = found
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, name + ".gds")
+            layout.write(path, self.db.SaveLayoutOptions())
+            library = gdstk.read_gds(path)
+        cell = next(c for c in library.cells if c.name == name)
+        self.cells[key] = cell
+        self.shapes[key] = shapes
+        return cell, shapes
+
+
+# ----------------------------------------------------------------------
+# Parts of a row
+# ----------------------------------------------------------------------
+# Every part is drawn with its pins at the bottom, facing the routing
+# channel, and its supplies at the top; the lower row is its mirror.
+class Part:
+    def __init__(self):
+        self.refs = []
+        self.shapes = []
+        self.pins = []                 # (x, y, net)
+        self.to_vss = []               # (x, y) Metal1 strips up to the rail
+        self.to_vdd = []               # (x, y) Metal2 stubs up to the rail
+        self.left = 0.0
+        self.right = 0.0
+        self.top = 0.0
+
+
+def mos_part(kit, w, l, ng, strips, gate, dummy=False):
+    """strips: one net per source or drain strip, left to right."""
+    cell, shapes = kit.device("nmos", w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+    part = Part()
+    part.refs.append(cell)
+    metal = sorted(shapes[(8, 0)])
+    fingers = sorted(shapes[(5, 0)])
+    active = max(shapes[(1, 0)], key=lambda box: box[2] - box[0])
+    centres = [(box[0] + box[2]) / 2 for box in metal]
+    assert len(centres) == len(strips)
+    height = active[3]
+    pitch = centres[1] - centres[0]
+    gate_x = centres[-1] + max(pitch, PIN_PITCH)
+    part.right = gate_x + 0.15
+    part.top = height
+
+    # gate bar and contact
+    part.shapes.append((GATPOLY, fingers[0][0], BAR[0], gate_x + 0.15, BAR[1]))
+    part.shapes.append((CONT, gate_x - CUT / 2, GATE_Y - CUT / 2, gate_x + CUT / 2, GATE_Y + CUT / 2))
+    part.shapes.append((METAL[1], gate_x - 0.13, BAR[0], gate_x + 0.13, BAR[1]))
+    if dummy:
+        # gate pad joined to the strips, all on the ground rail
+        part.shapes.append((METAL[1], metal[0][0], BAR[0], gate_x + 0.13, 0.05))
+    else:
+        part.pins.append((gate_x, GATE_Y, gate))
+
+    for x, net in zip(centres, strips):
+        if net == "vss":
+            part.to_vss.append((x, height))
+        else:
+            part.shapes.append((METAL[1], x - 0.145, PIN_Y - 0.19, x + 0.145, PIN_Y + 0.19))
+            part.pins.append((x, PIN_Y, net))
+    return part
+
+
+def res_part(kit, w, l, bottom, top):
+    cell, shapes = kit.device("rppd", w=f"{w:g}u", l=f"{l:g}u")
+    part = Part()
+    part.refs.append(cell)
+    pads = sorted(shapes[(8, 0)], key=lambda box: box[1])
+    low, high = pads[0], pads[-1]
+    middle = (low[0] + low[2]) / 2
+    part.left, part.right = -0.25, w + 0.25
+    part.pins.append((middle, (low[1] + low[3]) / 2, bottom))
+    top_y = (high[1] + high[3]) / 2
+    part.top = high[3]
+    if top == "vdd":
+        part.to_vdd.append((middle, top_y))
+    else:
+        # top end fed down to the channel beside the body
+        feed = max(middle + PIN_PITCH, high[2] + 0.4)
+        part.shapes.append((METAL[1], high[2] - 0.1, high[1], feed + 0.145, high[3]))
+        part.pins.append((feed, top_y, top))
+        part.right = feed + 0.15
+    return part
+
+
+# ----------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------
+def split_pair(kit, devices, first, second):
+    """Common-centroid pair of two-finger devices, dummies at both ends."""
+    parts = []
+    model, nets, params = devices[first]
+    w, l = microns(params["w"]), microns(params["l"])
+    half = w / int(params.get("ng", 1))
+    parts.append(mos_part(kit, half, l, 1, ["vss", "vss"], "vss", dummy=True))
+    for path in (first, second, second, first):
+        drain, gate, source, _ = devices[path][1]
+        parts.append(mos_part(kit, half, l, 1, [source, drain], gate))
+    parts.append(mos_part(kit, half, l, 1, ["vss", "vss"], "vss", dummy=True))
+    return parts
+
+
+def whole(kit, devices, path):
+    model, nets, params = devices[path]
+    w, l = microns(params["w"]), microns(params["l"])
+    if model == "rppd":
+        return [res_part(kit, w, l, nets[1], nets[0])]
+    drain, gate, source, _ = nets
+    ng = int(params.get("ng", 1))
+    strips = [source, drain, source] if ng == 2 else [source, drain]
+    return [mos_part(kit, w, l, ng, strips, gate)]
+
+
+def cell_parts(kit, devices, prefix):
+    parts = []
+    for path in devices:
+        if path.startswith(prefix + "."):
+            parts += whole(kit, devices, path)
+    return parts
+
+
+def latch_parts(kit, devices, prefix):
+    parts = []
+    for name in ("xrp", "xrn"):
+        parts += whole(kit, devices, f"{prefix}.{name}")
+    parts += split_pair(kit, devices, f"{prefix}.xms1", f"{prefix}.xms2")
+    for name in ("xmh1", "xmh2"):
+        parts += whole(kit, devices, f"{prefix}.{name}")
+    parts += split_pair(kit, devices, f"{prefix}.xmc1", f"{prefix}.xmc2")
+    parts += whole(kit, devices, f"{prefix}.xmt")
+    return parts
+
+
+def place(parts, start):
+    """Left to right, each part clear of the last one and its pins."""
+    placed = []
+    x = start
+    last_pins = []
+    for part in parts:
+        offset = x - part.left
+        while any(abs(offset + pin[0] - other) < PIN_PITCH for pin in part.pins for other in last_pins):
+            offset += GRID
+        offset = snap(offset)
+        placed.append((part, offset))
+        last_pins = [offset + pin[0] for pin in part.pins]
+        x = offset + part.right + PART_GAP
+    return placed, x
+
+
+# ----------------------------------------------------------------------
+# Channel routing
+# ----------------------------------------------------------------------
+def assign_tracks(spans):
+    """Left-edge assignment: nets whose spans do not overlap share a track."""
+    tracks = []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        for track in tracks:
+            if track[-1][2] + 0.6 < low:
+                track.append((net, low, high))
+                break
+        else:
+            tracks.append([(net, low, high)])
+    centred = [track for track in tracks if any(net in CENTRED for net, _, _ in track)]
+    others = [track for track in tracks if track not in centred]
+    half = len(others) // 2
+    return others[:half] + centred + others[half:]
+
+
+def build(out):
+    kit = Kit()
+    cells = read_subcircuits()
+    devices = flatten(cells, "pd", "", {port: port for port in cells["pd"][0]}, {})
+
+    # rows
+    upper_head = []
+    for prefix in ("xbd", "xbc1", "xbc2", "xbc3"):
+        upper_head += cell_parts(kit, devices, prefix)
+    upper_head += whole(kit, devices, "xrs")
+    sampler = {}
+    for flop in ("xff1", "xff2"):
+        sampler[flop] = latch_parts(kit, devices, f"{flop}.xmaster") + latch_parts(kit, devices, f"{flop}.xslave")
+    upper_tail = []
+    upper_tail += cell_parts(kit, devices, "xrl") + cell_parts(kit, devices, "xrx")
+    lower_tail = []
+    for prefix in ("xxor", "xup", "xdown", "xbu", "xbdn"):
+        lower_tail += cell_parts(kit, devices, prefix)
+
+    head, flop_x = place(upper_head, 0.0)
+    upper_flop, upper_end = place(sampler["xff1"], flop_x)
+    lower_flop, lower_end = place(sampler["xff2"], flop_x)
+    upper_rest, upper_end = place(upper_tail, upper_end)
+    lower_rest, lower_end = place(lower_tail, lower_end)
+    rows = {"upper": head + upper_flop + upper_rest, "lower": lower_flop + lower_rest}
+    used = {path for path in devices}
+    assert used, "no devices"
+
+    top = gdstk.Cell("pd")
+    heights = {name: max(part.top for part, _ in row) for name, row in rows.items()}
+    left = -RAIL_GAP
+    right = max(upper_end, lower_end) - PART_GAP + RAIL_GAP
+
+    # pins in global coordinates
+    pins = {"upper": [], "lower": []}
+    for name, row in rows.items():
+        for part, x in row:
+            for pin in part.pins:
+                pins[name].append((snap(x + pin[0]), pin[1], pin[2]))
+    for name in pins:
+        xs = sorted(pin[0] for pin in pins[name])
+        assert all(b - a >= PIN_PITCH - 1e-6 for a, b in zip(xs, xs[1:])), name
+
+    spans = {}
+    for name in pins:
+        for x, _, net in pins[name]:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    for net in ("vss", "vdd"):
+        if net in spans:
+            spans[net] = (left - 2 * STRAP - 2 * RAIL_GAP, spans[net][1])
+    for net in spans:
+        low, high = spans[net]
+        if high - low < 0.8:
+            spans[net] = (low - 0.4, high + 0.4)
+    tracks = assign_tracks(spans)
+    channel = len(tracks) * TRACK + 2 * 1.1 - TRACK
+    upper_y = snap(channel)
+    lower_y = 0.0
+    track_y = {}
+    for index, track in enumerate(tracks):
+        y = snap(upper_y - 1.1 - index * TRACK)
+        for net, low, high in track:
+            track_y[net] = y
+            rect(top, METAL[3], low - 0.145, y - WIRE / 2, high + 0.145, y + WIRE / 2)
+
+    # devices, rails and verticals
+    origin = {"upper": upper_y, "lower": lower_y}
+    sign = {"upper": 1, "lower": -1}
+    rails = {}
+    for name, row in rows.items():
+        y0, s = origin[name], sign[name]
+        rail_low = heights[name] + RAIL_GAP
+        rail_high = rail_low + RAIL
+
+        def ry(local):
+            return y0 + s * local
+
+        for part, x in row:
+            for cell in part.refs:
+                top.add(gdstk.Reference(cell, (x, y0), x_reflection=(s < 0)))
+            for layer, x0, y_a, x1, y_b in part.shapes:
+                rect(top, layer, x + x0, ry(y_a), x + x1, ry(y_b))
+            for sx, sy in part.to_vss:
+                rect(top, METAL[1], x + sx - 0.08, ry(sy - 0.1), x + sx + 0.08, ry(rail_low + 0.1))
+            for sx, sy in part.to_vdd:
+                square(top, VIA[1], x + sx, ry(sy), VIA_SIZE)
+                rect(top, METAL[2], x + sx - WIRE / 2, ry(sy - 0.145), x + sx + WIRE / 2, ry(rail_low + 0.1))
+
+        # rails with substrate ties under the ground rail
+        y_a, y_b = sorted((ry(rail_low), ry(rail_high)))
+        rails[name] = (y_a, y_b)
+        rect(top, METAL[1], left - 2 * STRAP - 2 * RAIL_GAP, y_a, right + 2 * STRAP + 2 * RAIL_GAP, y_b)
+        rect(top, METAL[2], left - 2 * STRAP - 2 * RAIL_GAP, y_a, right + 2 * STRAP + 2 * RAIL_GAP, y_b)
+        tap, _ = kit.device("ptap1", w="1u", l="1u")
+        tap_y = (y_a + y_b) / 2 - 0.5
+        count = int((right - left) // TAP_PITCH) + 1
+        for index in range(count + 1):
+            tap_x = snap(left + index * (right - left - 1.0) / count)
+            top.add(gdstk.Reference(tap, (tap_x, snap(tap_y))))
+
+        # verticals, one per pin, via only on its own track
+        for x, y, net in pins[name]:
+            py, ty = ry(y), track_y[net]
+            if s > 0:
+                square(top, VIA[1], x, py, VIA_SIZE)
+                rect(top, METAL[2], x - WIRE / 2, ty - 0.145, x + WIRE / 2, py + 0.145)
+                square(top, VIA[2], x, ty, VIA_SIZE)
+            else:
+                for level in (1, 2, 3):
+                    square(top, VIA[level], x, py, VIA_SIZE)
+                for level in (2, 3):
+                    rect(top, METAL[level], x - WIRE / 2, py - 0.38, x + WIRE / 2, py + 0.38)
+                rect(top, METAL[4], x - WIRE / 2, py - 0.145, x + WIRE / 2, ty + 0.145)
+                square(top, VIA[3], x, ty, VIA_SIZE)
+
+    # side straps: ground on Metal1, supply on Metal2
+    low_y, high_y = rails["lower"][0], rails["upper"][1]
+    for outer in (left - 2 * STRAP - 2 * RAIL_GAP, right + STRAP + 2 * RAIL_GAP):
+        rect(top, METAL[1], outer, low_y, outer + STRAP, high_y)
+    for outer in (left - STRAP - RAIL_GAP, right + RAIL_GAP):
+        rect(top, METAL[2], outer, low_y, outer + STRAP, high_y)
+
+    # supply tracks end on the straps at the left
+    if "vss" in track_y:
+        x = left - 2 * STRAP - 2 * RAIL_GAP + STRAP / 2
+        y = track_y["vss"]
+        square(top, VIA[2], x, y, VIA_SIZE)
+        square(top, VIA[1], x, y, VIA_SIZE)
+        rect(top, METAL[2], x - 0.145, y - 0.3, x + 0.145, y + 0.3)
+    if "vdd" in track_y:
+        x = left - STRAP - RAIL_GAP + STRAP / 2
+        square(top, VIA[2], x, track_y["vdd"], VIA_SIZE)
+
+    # labels
+    for net in PORTS + PROBED:
+        if net in ("vdd", "vss"):
+            layer = 2 if net == "vdd" else 1
+            y = sum(rails["upper"]) / 2
+            x = left - 2 * STRAP - 2 * RAIL_GAP + STRAP / 2
+        else:
+            layer = 3
+            y = track_y[net]
+            x = (spans[net][0] + spans[net][1]) / 2
+        rect(top, PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        top.add(gdstk.Label(net, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    library = gdstk.Library("pd", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    box = top.bounding_box()
+    print(f"pd: {len(devices)} devices, {len(tracks)} tracks, "
+          f"{box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um -> {out}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout" / "pd.gds"))
+    args = parser.parse_args()
+    build(Path(args.out))
+
+
+if __name__ == "__main__":
+    main()
