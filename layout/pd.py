@@ -27,7 +27,7 @@ CUT        = 0.16                  # contact
 VIA_SIZE   = 0.19
 WIRE       = 0.20                  # Metal2 to Metal4 wires
 PIN_PITCH  = 0.51                  # least distance between two verticals
-TRACK      = 0.45                  # Metal3 track pitch
+TRACK      = 0.70                  # Metal3 track pitch, wide against coupling
 PART_GAP   = 0.40
 RAIL_GAP   = 0.60
 RAIL       = 1.40
@@ -284,20 +284,27 @@ def place(parts, start):
 # ----------------------------------------------------------------------
 # Channel routing
 # ----------------------------------------------------------------------
-def assign_tracks(spans):
-    """Left-edge assignment: nets whose spans do not overlap share a track."""
-    tracks = []
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-        for track in tracks:
-            if track[-1][2] + 0.6 < low:
-                track.append((net, low, high))
-                break
-        else:
-            tracks.append([(net, low, high)])
-    centred = [track for track in tracks if any(net in CENTRED for net, _, _ in track)]
-    others = [track for track in tracks if track not in centred]
-    half = len(others) // 2
-    return others[:half] + centred + others[half:]
+def assign_tracks(spans, wishes, count):
+    """Each net, longest first, takes the free track nearest its wish.
+
+    A wish is 0 for a net whose pins are all in the upper row and 1 for
+    one whose pins are all in the lower row; the shared clock and data
+    nets wish for the middle so that both flip-flops see equal drops.
+    """
+    tracks = [[] for _ in range(count)]
+    order = sorted(spans, key=lambda net: spans[net][0] - spans[net][1])
+    for net in order:
+        low, high = spans[net]
+        free = [index for index, track in enumerate(tracks)
+                if all(high + 0.6 < other_low or other_high + 0.6 < low
+                       for _, other_low, other_high in track)]
+        if not free:
+            tracks.append([])
+            free = [len(tracks) - 1]
+        target = wishes[net] * (len(tracks) - 1)
+        best = min(free, key=lambda index: abs(index - target))
+        tracks[best].append((net, low, high))
+    return [track for track in tracks if track]
 
 
 def build(out):
@@ -306,27 +313,34 @@ def build(out):
     devices = flatten(cells, "pd", "", {port: port for port in cells["pd"][0]}, {})
 
     # rows
-    upper_head = []
-    for prefix in ("xbd", "xbc1", "xbc2", "xbc3"):
-        upper_head += cell_parts(kit, devices, prefix)
-    upper_head += whole(kit, devices, "xrs")
-    sampler = {}
-    for flop in ("xff1", "xff2"):
-        sampler[flop] = latch_parts(kit, devices, f"{flop}.xmaster") + latch_parts(kit, devices, f"{flop}.xslave")
-    upper_tail = []
-    upper_tail += cell_parts(kit, devices, "xrl") + cell_parts(kit, devices, "xrx")
-    lower_tail = []
-    for prefix in ("xxor", "xup", "xdown", "xbu", "xbdn"):
-        lower_tail += cell_parts(kit, devices, prefix)
+    # The clock buffers sit between master and slave of the upper flip-flop
+    # and the replica latch between those of the lower one, so the clock
+    # and the gating clock stay within the middle of the block.
+    data = cell_parts(kit, devices, "xbd")
+    clock = []
+    for prefix in ("xbc1", "xbc2", "xbc3"):
+        clock += cell_parts(kit, devices, prefix)
+    clock += whole(kit, devices, "xrs")
+    replica = cell_parts(kit, devices, "xrl") + cell_parts(kit, devices, "xrx")
+    detect = cell_parts(kit, devices, "xxor")
+    gates = []
+    for prefix in ("xup", "xdown", "xbu", "xbdn"):
+        gates += cell_parts(kit, devices, prefix)
+    master = {flop: latch_parts(kit, devices, f"{flop}.xmaster") for flop in ("xff1", "xff2")}
+    slave = {flop: latch_parts(kit, devices, f"{flop}.xslave")[::-1] for flop in ("xff1", "xff2")}
 
-    head, flop_x = place(upper_head, 0.0)
-    upper_flop, upper_end = place(sampler["xff1"], flop_x)
-    lower_flop, lower_end = place(sampler["xff2"], flop_x)
-    upper_rest, upper_end = place(upper_tail, upper_end)
-    lower_rest, lower_end = place(lower_tail, lower_end)
-    rows = {"upper": head + upper_flop + upper_rest, "lower": lower_flop + lower_rest}
-    used = {path for path in devices}
-    assert used, "no devices"
+    head, start = place(data, 0.0)
+    upper_master, upper_end = place(master["xff1"], start)
+    lower_master, lower_end = place(master["xff2"], start)
+    middle, upper_end = place(clock, upper_end)
+    lower_middle, lower_end = place(replica, lower_end)
+    start = max(upper_end, lower_end)
+    upper_slave, upper_end = place(slave["xff1"], start)
+    lower_slave, lower_end = place(slave["xff2"], start)
+    upper_tail, upper_end = place(gates, upper_end)
+    lower_tail, lower_end = place(detect, lower_end)
+    rows = {"upper": head + upper_master + middle + upper_slave + upper_tail,
+            "lower": lower_master + lower_middle + lower_slave + lower_tail}
 
     top = gdstk.Cell("pd")
     heights = {name: max(part.top for part, _ in row) for name, row in rows.items()}
@@ -355,7 +369,15 @@ def build(out):
         low, high = spans[net]
         if high - low < 0.8:
             spans[net] = (low - 0.4, high + 0.4)
-    tracks = assign_tracks(spans)
+    wishes = {}
+    for net in spans:
+        rows_of = [name for name in pins for _, _, other in pins[name] if other == net]
+        wishes[net] = rows_of.count("lower") / max(len(rows_of), 1)
+    for net in CENTRED:
+        wishes[net] = 0.5
+    edges = sorted([(low, 1) for low, _ in spans.values()] + [(high + 0.6, -1) for _, high in spans.values()])
+    density = max(sum(step for _, step in edges[:index + 1]) for index in range(len(edges)))
+    tracks = assign_tracks(spans, wishes, density + 2)
     channel = len(tracks) * TRACK + 2 * 1.1 - TRACK
     upper_y = snap(channel)
     lower_y = 0.0
