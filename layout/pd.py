@@ -284,6 +284,18 @@ def place(parts, start):
 # ----------------------------------------------------------------------
 # Channel routing
 # ----------------------------------------------------------------------
+def complements(net):
+    """Names that the other half of a differential net may carry."""
+    names = {net + "n", net + "bar"}
+    if net.endswith("n"):
+        names |= {net[:-1], net[:-1] + "p"}
+    if net.endswith("bar"):
+        names.add(net[:-3])
+    if net.endswith("p"):
+        names.add(net[:-1] + "n")
+    return names
+
+
 def assign_tracks(spans, wishes, count):
     """Each net, longest first, takes the free track nearest its wish.
 
@@ -302,7 +314,15 @@ def assign_tracks(spans, wishes, count):
             tracks.append([])
             free = [len(tracks) - 1]
         target = wishes[net] * (len(tracks) - 1)
-        best = min(free, key=lambda index: abs(index - target))
+
+        def cost(index):
+            # keep a net off the tracks beside its complement, whose
+            # coupling counts twice when the two swing apart
+            beside = [other for near in (index - 1, index + 1) if 0 <= near < len(tracks)
+                      for other, _, _ in tracks[near]]
+            return abs(index - target) + (3 if complements(net) & set(beside) else 0)
+
+        best = min(free, key=cost)
         tracks[best].append((net, low, high))
     return [track for track in tracks if track]
 
