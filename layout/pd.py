@@ -344,7 +344,7 @@ def build(out):
     replica = cell_parts(kit, devices, "xrl") + cell_parts(kit, devices, "xrx")
     detect = cell_parts(kit, devices, "xxor")
     gates = []
-    for prefix in ("xup", "xdown", "xbu", "xbdn"):
+    for prefix in ("xbu", "xup", "xdown", "xbdn"):
         gates += cell_parts(kit, devices, prefix)
     master = {flop: latch_parts(kit, devices, f"{flop}.xmaster") for flop in ("xff1", "xff2")}
     slave = {flop: latch_parts(kit, devices, f"{flop}.xslave")[::-1] for flop in ("xff1", "xff2")}
