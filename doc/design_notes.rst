@@ -258,3 +258,55 @@ The failures met in the whole-loop benches are listed below.
        settled.
      - That case is its own exception, and the bench then reports the whole
        run as acquisition, so the rows fail with figures.
+
+6. Detector layout
+==================
+
+The detector is drawn by ``layout/pd.py`` in two rows of kit PCells facing
+one routing channel, with each net on one Metal3 track. The failures met
+while drawing and extracting it are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The nmos PCell comes without a gate contact.
+     - It draws bare gate fingers 0.18 um past the active.
+     - The script adds a poly bar 0.12 um below the active, its contact
+       0.24 um clear of the active (Cnt.e asks 0.14 um), and the gate via
+       one strip pitch to the right of the last strip.
+   * - KLayout DRC found 13 Sal.b errors between neighbouring rppd loads.
+     - The rppd PCell draws SalBlock 0.2 um beyond its body, and parts were
+       placed 0.4 um apart, under the 0.42 um rule.
+     - A resistor's footprint reaches 0.25 um beyond its body, so two
+       SalBlocks are 0.5 um apart.
+   * - The first extracted detector printed no figures at tt: its down
+       pulse came too late for the bench.
+     - One 220 um row pair with a 0.45 um track pitch: c and cbar ran
+       160 um side by side, 21 fF between them and 60 fF each, and x, s1
+       and rdp carried about 35 fF.
+     - The clock buffers sit between master and slave of xff1 and the
+       replica latch between those of xff2, tracks are 0.7 um apart, each
+       net takes the free track nearest its pins and keeps its complement
+       off the tracks beside it, and each output buffer sits beside its
+       gate. c now carries 36 fF, x 23 fF, ua and da under 10 fF.
+   * - The extracted detector still prints no figures at tt, ss_hot and
+       ss_cold; ff_cold gives errors_10ps = 0.
+     - Clock to down is about 500 ps at tt, at the end of the bench's
+       0.5 ns search for the pulse (the schematic reached 497 ps at its
+       slowest corner). At ss_hot x reaches 0.13 V of its 0.22 V swing
+       in its half period (0.15 V on the schematic) and the down gate does
+       not switch for data 10 ps late.
+     - Open. The exclusive-or and AND outputs need a tighter placement
+       inside each gate (shared diffusion, tracks over the devices) or a
+       faster circuit; the circuit was frozen for this layout.
+   * - signoff does not measure the detector row in ``signoff/pd.toml``.
+     - It reports that bias, mcml_bias, pump, v2i, loop_filter and
+       mcml2cmos have no layout, although the row's cell is pd and the
+       others are listed only to be noted. Its item detector/schematic
+       then simulates the extracted pd with the others' schematics.
+     - None in the project; the row stands in ``signoff/pending`` with a
+       tool reason.

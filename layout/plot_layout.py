@@ -38,7 +38,7 @@ def main():
 
     (x0, y0), (x1, y1) = top.bounding_box()
     width = 10.0
-    figure, axes = plt.subplots(figsize=(width, width * (y1 - y0) / (x1 - x0) + 0.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(width, width * (y1 - y0) / (x1 - x0) + 1.2), dpi=110)
     for key, (name, colour, alpha) in SHOWN.items():
         if layers[key]:
             axes.add_collection(PolyCollection(layers[key], facecolors=colour, edgecolors="none",
