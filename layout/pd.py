@@ -377,6 +377,7 @@ def build(out):
         xs = sorted(pin[0] for pin in pins[name])
         assert all(b - a >= PIN_PITCH - 1e-6 for a, b in zip(xs, xs[1:])), name
 
+    # net spans; supplies run on to the straps
     spans = {}
     for name in pins:
         for x, _, net in pins[name]:
@@ -389,6 +390,8 @@ def build(out):
         low, high = spans[net]
         if high - low < 0.8:
             spans[net] = (low - 0.4, high + 0.4)
+
+    # tracks
     wishes = {}
     for net in spans:
         rows_of = [name for name in pins for _, _, other in pins[name] if other == net]
