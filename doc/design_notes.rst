@@ -295,9 +295,10 @@ while drawing and extracting it are listed below.
        gate. c now carries 36 fF, x 23 fF, ua and da under 10 fF.
    * - The extracted detector still prints no figures at tt, ss_hot and
        ss_cold; ff_cold gives errors_10ps = 0.
-     - Clock to down is about 500 ps at tt, at the end of the bench's
-       0.5 ns search for the pulse (the schematic reached 497 ps at its
-       slowest corner). At ss_hot x reaches 0.13 V of its 0.22 V swing
+     - Clock to down is 500.6 ps at tt and 545.8 ps at ss_cold, past the
+       bench's 0.5 ns search for the pulse (the schematic reached 497 ps at
+       its slowest corner). A copy of the deck that searches 0.8 ns gives
+       errors_10ps = 0 at both. At ss_hot x reaches 0.13 V of its 0.22 V swing
        in its half period (0.15 V on the schematic) and the down gate does
        not switch for data 10 ps late.
      - Open. The exclusive-or and AND outputs need a tighter placement
