@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizes test unit signoff blocks crossings main clean
+.PHONY: all setup tables sizes layout layout-png test unit signoff crossings main clean
 
 all: sizes
 
@@ -26,33 +26,37 @@ sizes:
 	done
 
 # ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/pd.py --out build/layout/pd.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/layout/pd.gds doc/pd_layout.png
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-test: setup sizes unit signoff
+test: setup sizes layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# pump and quarter-rate benches, which no locked row reads
-blocks:
-	$(SIGNOFF) sim signoff/wavcdr.toml pump
-	$(SIGNOFF) sim signoff/wavcdr.toml qrate
-
 # block benches at the crossings of the ranges, outside CI; a miss is
 # recorded in doc/crossings.rst, so the target does not stop on it
-crossings:
+crossings: layout
 	-$(SIGNOFF) run signoff/crossings/crossings.toml
 
 # ----------------------------------------------------------------------
 # Main job: whole loop at tt with its plot
 # ----------------------------------------------------------------------
-main: setup
+main: setup layout
 	$(PYTHON) benches/main_job.py
 
 clean:
