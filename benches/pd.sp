@@ -166,9 +166,9 @@ foreach side $delays
   end
   let tclock = time[k] + 5e-12 * ckd[k] / (ckd[k] - ckd[k+1])
 
-  * first rising crossing of the pulse within 0.5 ns
+  * first rising crossing of the pulse within 0.8 ns
   let j = k
-  let jend = k + 100
+  let jend = k + 160
   while (j lt jend) & ((outd[j] ge 0) | (outd[j+1] lt 0))
     let j = j + 1
   end
