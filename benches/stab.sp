@@ -160,4 +160,78 @@ if $nbad eq 0
 end
 
 .endc
+* ----------------------------------------------------------------------
+* Pump dummy buffer
+* ----------------------------------------------------------------------
+* The buffer holds the dummy node at vctrl as a unity follower, so its
+* loop gain is T = H / (1 - H) with H = v(dummy) / v(vctrl) and vctrl
+* driven. At 0.3 V the starved NMOS pair passes some common mode and the
+* follower's gain reaches 1.005, which flips the sign of T below the
+* dominant pole; H is therefore taken relative to its value at 10 Hz,
+* which changes T only where it is far above one.
+* The converter takes the same control voltage from a separate source, so
+* the small signal does not move the pump currents into the dummy node.
+* The pump has its own bias and static MCML levels with neither pulse
+* asserted.
+.param pumppos=0.5
+vpsup  psup   0 {vdd}
+xpbias psup 0 pb_mcml pb_ring pb_conv pb_pump bias
+xpdm   pb_mcml pb_mcml 0 0 sg13_lv_nmos w=2u l=1u
+xpdr   pb_ring pb_ring 0 0 sg13_lv_nmos w=2u l=1u
+vpctl  pctl 0 dc {0.3 + pumppos * (vdd - 0.6)} ac 0
+vpcnv  pcnv 0 dc {0.3 + pumppos * (vdd - 0.6)}
+xpconv pcnv pb_conv pvtn pvtp pvcp psup 0 v2i
+vphi   phi 0 {vdd}
+vplo   plo 0 {0.75 * vdd}
+vpte   pte 0 0
+xpump  plo phi plo phi pvtn pvtp pvcp pctl pte pb_pump psup 0 pump
+xpfilt pctl 0 loop_filter
+
+.control
+set num_threads=1
+alter iinj acmag=0
+alter iring acmag=0
+set pworst = 1000
+set pbad = 0
+foreach position 0 0.5 1
+  alterparam pumppos = $position
+  reset
+  alter iinj acmag=0
+  alter iring acmag=0
+  alter vpctl acmag=1
+  ac lin 1 10 10
+  let h0 = real(v(xpump.dummy) / v(pctl))
+  set h0 = "$&h0"
+  ac dec 40 1k 10g
+  let hn     = v(xpump.dummy) / v(pctl) / $h0
+  let tp     = hn / (1 - hn)
+  let pgain  = mag(tp)
+  let pn     = length(pgain)
+  let pabove = mean(pgain gt 1) * pn
+  if pabove lt 1 or pabove ge pn
+    echo "stab: the pump buffer loop gain has no unity crossing at window position $position"
+    set pbad = 1
+  else
+    let pk = pabove - 1
+    if pgain[pk] le 1 or pgain[pk+1] gt 1
+      echo "stab: the pump buffer loop gain crosses unity more than once at window position $position"
+      set pbad = 1
+    else
+      let pph = cph(tp) * 180 / pi
+      let pg1 = db(pgain[pk])
+      let pg2 = db(pgain[pk+1])
+      let ppm = 180 + pph[pk] + pg1 / (pg1 - pg2) * (pph[pk+1] - pph[pk])
+      let pfu = frequency[pk] / 1e6
+      echo "stab: pump buffer margin $&ppm degrees at $&pfu MHz, follower gain $h0 at window position $position"
+      let plower = ppm lt $pworst
+      if plower
+        set pworst = "$&ppm"
+      end
+    end
+  end
+end
+if $pbad eq 0
+  echo "pump_pm_deg = $pworst"
+end
+.endc
 .end

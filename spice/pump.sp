@@ -117,7 +117,7 @@ xbpt bptail pbias  vdd    vdd sg13_lv_pmos w=2u   l=1u            $ ib/2, 5 uA
 xbo  dummy  xout   vdd    vdd sg13_lv_pmos w=64u  l=1u   ng=8     $ 40 uA at the mirror's density, gm near 1 mS
 xbs  dummy  ib     vss    vss sg13_lv_nmos w=8u   l=1u   ng=2     $ four ib, sinks Ip with margin
 xbr  xout   bcomp  vss    rppd w=1u l=3.85u                        $ 1 kohm, moves the Miller zero out
-xbc  bcomp  dummy  cap_cmim w=16u l=16u                            $ 0.38 pF Miller capacitance, 60 degrees at 0.49 pF
+xbc  bcomp  dummy  cap_cmim w=20u l=20u                            $ 0.6 pF Miller capacitance, 60 degrees or more at ff_cold
 xch  dummy  vss    cap_cmim w=18u l=18u                            $ 0.49 pF hold capacitance
 
 .ends pump
