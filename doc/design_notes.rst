@@ -194,8 +194,8 @@ The failures met in the charge pump are listed below.
      - The down switches are driven by NMOS followers from the MCML levels,
        so their drive follows vdd. No vdd-following shift serves both
        corners.
-     - Open. The whole loop still locks at ss_cold (69 UI) because the up
-       path and the leakage settle it, which leaves no margin.
+     - Replaced: each side now has MCML-to-CMOS amplifiers and gates that
+       drive its switches from rail to rail (rows below).
    * - A redesigned pump with a vss-referred level shifter fed from the
        spare reference output (ib) had correct static currents at every
        corner, but its level shifters took 340 to 560 ps (pump bench), and
@@ -219,8 +219,64 @@ The failures met in the charge pump are listed below.
        up exceeds down by 26 % at mid-window (pump bench, tt).
      - The converter's PMOS mirror gained cascodes, and the pump's sources
        copy vtn and vtp without them.
-     - Open: the pump needs a cascoded reference identical to the
-       converter's.
+     - The up source and the down reference are now cascoded copies of the
+       converter's mirror at Iconv/8, the down source a low-voltage cascoded
+       NMOS mirror of the second copy.
+   * - With one MCML-to-CMOS chain a side, the pump took 255 ps (up) and
+       182 ps (down) from its input crossing to half the pulse current, and
+       the mid-window charge was 4.21 fC up against 5.89 fC down (pump
+       bench, tt).
+     - The mirror amplifier rises about 80 ps later than it falls, and a
+       restoring inverter and a nor followed it; up and down used opposite
+       edges.
+     - Two amplifiers a side with crossed inputs, one for the vctrl switch
+       and one for the dummy switch, each through one nor or nand (and one
+       inverter on the up side), so that the switch turning on always does
+       so on a fast edge and both share the current while both conduct.
+   * - At ss_hot the amplifier outputs swung only 0.19 to 0.77 V, the up
+       charge was 0.70 fC against 1.24 fC expected at 0.3 V and the delay
+       was 422 ps (pump bench).
+     - The 2 um mirror PMOS needs about 0.85 V to carry the 150 uA tail at
+       105 C and 1.08 V.
+     - Mirror PMOS of 6 um (ng = 2); the delay is now 198 ps at ss_hot and
+       108 ps at tt.
+   * - The down current was 7 to 16 % above Iconv/8 at tt while the up
+       current was 4 % below to 8 % above it (static sweep with a unit
+       replica of the converter's mirror).
+     - The converter's cascoded PMOS copies change by about 12 % over 0.4 V
+       of drain voltage, and the down reference copy drained into the NMOS
+       gate at 0.3 V while the up copy drains near vctrl.
+     - An NMOS level diode lifts the reference copy's drain to 0.6 to 0.8 V,
+       near the up copy's. The copies' own drain dependence is still open
+       (last row).
+   * - A single-stage dummy buffer of an NMOS and a PMOS five-transistor
+       amplifier on one output sat +9 mV off at 0.3 V and -24 mV off at
+       vdd - 0.3 V (static sweep, tt and ss_hot).
+     - Its gain was about 25, limited by the sg13_lv NMOS gm/gds of 20 to
+       35, and the NMOS pair's diode half ran out of drain voltage at the
+       top of the window.
+     - The NMOS pair now drives a PMOS common-source stage with Miller
+       compensation, at the mirror's current density; the PMOS pair drives
+       the hold capacitor directly. Offset is 1.1 to 3.7 mV over the window
+       (pump bench) and the margin 69 to 76 degrees (stab bench).
+   * - The loop gain read as H / (1 - H) had no unity crossing at 0.3 V at
+       any corner (stab bench).
+     - The starved NMOS pair passes some common mode, so the follower's
+       gain is 1.004 to 1.009 there and T changes sign below its dominant
+       pole.
+     - H is taken relative to its value at 10 Hz, which changes T only where
+       it is far above one.
+   * - After these fixes the charge mismatch is 10.6 % (tt), 7.4 %
+       (ss_hot), 15.2 % (ss_cold) and 14.9 % (ff_cold), and the charge error
+       9.3, 11.2, 13.6 and 10.4 % (pump bench).
+     - At vdd - 0.3 V the up copy's cascode has about 0.1 V left and the up
+       charge is 9 to 11 % short; at 0.3 V at ss_cold Ip is 0.75 uA and the
+       down charge is 14 % short; at ss_cold the up copy runs 1 to 6 % and
+       the down copy 8 to 10 % below the replica.
+     - Open after the three attempts above. A wider up switch (4 um) and
+       resized compensation devices changed these figures by under 0.5 %.
+       Matching down to up by a slow servo on the dummy buffer's output
+       current is the next step.
 
 5. Whole-loop benches
 =====================

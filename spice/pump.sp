@@ -17,12 +17,12 @@ xrc  cshift vss    vss    rppd w=0.5u l=35u                        $ 18 kohm, ho
 * A mirror amplifier falls fast and rises about 80 ps later, so a single
 * chain would stretch every pulse. Each side has two amplifiers with
 * crossed inputs, one for its vctrl switch and one for its dummy switch,
-* so that the vctrl switch opens on a fast edge and the dummy switch
-* opens on a fast edge. Both pairs make before they break and share the
-* current while both conduct, so the pulse keeps its width.
+* so that the switch turning on always does so on a fast edge. Both
+* pairs make before they break and share the current while both
+* conduct, so the pulse keeps its width.
 xda1 damir  dnn    datail vss sg13_lv_nmos w=4u   l=0.13u ng=2    $ 75 uA at the crossing, near full steer on 0.27 V
 xda2 daout  dnp    datail vss sg13_lv_nmos w=4u   l=0.13u ng=2    $ as xda1
-xda3 damir  damir  vdd    vdd sg13_lv_pmos w=6u   l=0.13u ng=2    $ mirror diode, pole near 10 GHz
+xda3 damir  damir  vdd    vdd sg13_lv_pmos w=6u   l=0.13u ng=2    $ mirror diode, carries the whole tail at ss_hot
 xda4 daout  damir  vdd    vdd sg13_lv_pmos w=6u   l=0.13u ng=2    $ as xda3
 xdat datail ib     vss    vss sg13_lv_nmos w=30u  l=1u   ng=3     $ fifteen ib, 150 uA
 xdb1 dbmir  dnp    dbtail vss sg13_lv_nmos w=4u   l=0.13u ng=2    $ as xda1, inputs crossed
@@ -86,7 +86,7 @@ xsuc vctrl  uoff   vctrl  vdd   sg13_lv_pmos w=1u   l=0.13u       $ opposite gat
 xrs  rsrc   vtp    vdd    vdd   sg13_lv_pmos w=2.5u l=0.3u        $ as xus
 xrk  rlevel vcp    rsrc   rsrc  sg13_lv_pmos w=2.5u l=0.13u       $ as xuc
 xrl  rlevel rlevel rgate  vss   sg13_lv_nmos w=4u   l=1u          $ lifts the copy's drain near the up copy's, 0.6 to 0.8 V
-xrn  rdrain rgate  vss    vss   sg13_lv_nmos w=8u   l=0.5u ng=2   $ weak inversion, saturated at 0.13 V
+xrn  rdrain rgate  vss    vss   sg13_lv_nmos w=8u   l=0.5u ng=2   $ weak inversion, saturated at 0.18 V
 xrnk rgate  casc   rdrain vss   sg13_lv_nmos w=8u   l=0.3u        $ cascode, sets rdrain from casc, low DIBL
 xds  ddrain rgate  vss    vss   sg13_lv_nmos w=8u   l=0.5u ng=2   $ as xrn
 xdk  dcom   casc   ddrain vss   sg13_lv_nmos w=8u   l=0.3u        $ as xrnk
@@ -109,7 +109,7 @@ xbn2 xout   vctrl  bntail vss sg13_lv_nmos w=8u   l=1u            $ as xbn1, sma
 xbn3 bnmir  bnmir  vdd    vdd sg13_lv_pmos w=4u   l=1u            $ 0.6 uA/um, low Vsg keeps the pair saturated
 xbn4 xout   bnmir  vdd    vdd sg13_lv_pmos w=4u   l=1u            $ as xbn3
 xbnt bntail ib     vss    vss sg13_lv_nmos w=1u   l=1u            $ ib/2, 5 uA, sets the first stage's gm
-xbp1 bpmir  vctrl  bptail vdd sg13_lv_pmos w=16u  l=1u            $ weak inversion, conducts down to vss
+xbp1 bpmir  vctrl  bptail vdd sg13_lv_pmos w=16u  l=1u            $ weak inversion, covers the low end
 xbp2 dummy  dummy  bptail vdd sg13_lv_pmos w=16u  l=1u            $ as xbp1
 xbp3 bpmir  bpmir  vss    vss sg13_lv_nmos w=1u   l=2u            $ long for output resistance
 xbp4 dummy  bpmir  vss    vss sg13_lv_nmos w=1u   l=2u            $ as xbp3

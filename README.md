@@ -135,9 +135,9 @@ at tt.
 | ripple | command | near-locked start, 30 mVpp 50 MHz ripple with 1 ns edges through the bond wire, 250 UI | jitter_pp_ps; record die_ripple_mv | 266 s |
 | spo | command | near-locked start with fixed-seed mismatch (8 samples), sampling edge against the eye centre at the retiming flip-flop | offset_ui | 283 to 343 s a sample |
 | vco | deck | control node forced through the test path to 0.3 V and vdd - 0.3 V, ring from rest, 30 mV supply step, 20 mV control step | fmin_ghz, fmax_ghz; records supply_pct_per_30mv, tail_v, pulse_response_pct, pulse_lag_ps | 149 s |
-| pump | deck | vctrl swept over the window with up, down and neither asserted | records window_error_pct, leak_na, ip_ua, mismatch_pct, delay_ps | 74 s |
+| pump | deck | single half-period pulses through the detector's AND gates and output buffers at 0.3 V, mid-window and vdd - 0.3 V, charge against a neither run; static sweep of leakage and dummy tracking | records charge_mismatch_pct, charge_error_pct, leak_pct, buffer_offset_mv, q_up_fc, q_down_fc, ip_ua, delay_ps | 98 s |
 | pd | deck | detector with its clock buffer, decision point by bisection, data edges 10 ps early and late | errors_10ps; records offset_ps, swing_v, clock_to_up_ps, clock_to_down_ps | 96 s |
-| stab | deck | loop gain of the MCML bias loop and of the ring bias loop over the control window | mcml_pm_deg, ring_pm_deg | 10 s |
+| stab | deck | loop gain of the MCML bias loop, of the ring bias loop and of the pump's dummy buffer over the control window | mcml_pm_deg, ring_pm_deg; record pump_pm_deg | 25 s |
 | start | deck | supply ramps of 10 ns and 100 us with en low | settle_us | 21 s |
 | qrate | deck | data_q against clk_q falling, pattern check, MCML-to-CMOS duty cycle and supply step | records dq_min_ns, dq_max_ns, pattern_errors, m2c_duty_pct, m2c_supply_ps | 144 s |
 
@@ -146,18 +146,29 @@ The last CI run (`.ci/run` on a clean clone of commit 1d306ee) took 720 s of
 wall time on 8 cores and ended with SIGNOFF OPEN; the runs of commits ee4382c
 (696 s) and d5e233f (899 s), with the same circuits, gave the same figures. The pump and qrate benches are not run by CI,
 because no locked row reads their figures; `make blocks` runs them at every
-corner, and their last figures are listed in the table below.
+corner, and their last figures are listed in the tables below.
 
-| Corner | window_error_pct | leak_na | ip_ua | mismatch_pct | delay_ps | dq_min_ns | dq_max_ns | pattern_errors | m2c_duty_pct | m2c_supply_ps |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 34.7 | 47.5 | 7.03 | 25.7 | 50 | 0.119 | 0.145 | 0 | 49.5 | 5.83 |
-| ss_hot | 31.4 | 163 | 4.26 | 89.3 | 65 | 0.192 | 0.231 | 0 | 52.8 | 11.1 |
-| ss_cold | 233 | 22.6 | 2.44 | 193 | 120 | 0.193 | 0.236 | 0 | 53.6 | 11.7 |
-| ff_cold | 39.9 | 294 | 10.8 | -2.0 | 35 | 0.079 | 0.095 | 0 | 48.0 | 3.54 |
+| Corner | charge_mismatch_pct | charge_error_pct | leak_pct | buffer_offset_mv | q_up_fc | q_down_fc | ip_ua | delay_ps | pump_pm_deg |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.6 | 9.3 | 0.0006 | 1.5 | 5.15 | 5.19 | 10.4 | 108 | 72.7 |
+| ss_hot | 7.4 | 11.2 | 0.003 | 3.7 | 3.68 | 3.74 | 7.77 | 198 | 76.1 |
+| ss_cold | 15.2 | 13.6 | 0.0003 | 1.3 | 2.35 | 2.25 | 4.97 | 180 | 75.2 |
+| ff_cold | 14.9 | 10.4 | 0.0014 | 1.1 | 7.13 | 7.25 | 14.1 | 73 | 69.5 |
 
-These come from `make blocks` on commit d5e233f with the same
-circuits as the CI run. The pump misses its 10 % window budget at every corner
-(see `signoff/pending`).
+These pump figures come from single `signoff sim` runs of the pump and stab
+benches at each corner. The pump misses its 10 % charge budgets at the top of
+the window, where the up copy of the converter's mirror runs out of headroom,
+and at 0.3 V at ss_cold, where Ip is 0.75 uA (see `signoff/pending`).
+
+| Corner | dq_min_ns | dq_max_ns | pattern_errors | m2c_duty_pct | m2c_supply_ps |
+|---|---|---|---|---|---|
+| tt | 0.119 | 0.145 | 0 | 49.5 | 5.83 |
+| ss_hot | 0.192 | 0.231 | 0 | 52.8 | 11.1 |
+| ss_cold | 0.193 | 0.236 | 0 | 53.6 | 11.7 |
+| ff_cold | 0.079 | 0.095 | 0 | 48.0 | 3.54 |
+
+The quarter-rate figures come from `make blocks` on commit d5e233f with the
+same circuits as the CI run.
 
 The whole-loop benches (`benches/loop.py`, `ripple.py`, `spo.py`) share
 `benches/cdr_bench.py`. They find the control voltage through the test path
