@@ -166,7 +166,7 @@ end
 * The buffer holds the dummy node at vctrl as a unity follower, so its
 * loop gain is T = H / (1 - H) with H = v(dummy) / v(vctrl) and vctrl
 * driven. At 0.3 V the starved NMOS pair passes some common mode and the
-* follower's gain reaches 1.005, which flips the sign of T below the
+* follower's gain reaches 1.004 to 1.009, which flips the sign of T below the
 * dominant pole; H is therefore taken relative to its value at 10 Hz,
 * which changes T only where it is far above one.
 * The converter takes the same control voltage from a separate source, so
