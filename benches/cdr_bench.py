@@ -451,16 +451,37 @@ def loop_response(corner, vforce):
     return result
 
 
-def filter_figures(corner):
-    """R1, C1 and C2 of the loop filter from its admittance at this corner."""
+def filter_figures(corner, vctrl):
+    """R1, C1 and C2 at the control node from its admittance at this corner.
+
+    The node carries the filter, the converter's gate, the pump's switches
+    and dummy buffer, the force switch and its wire load, as in the macro,
+    and is held at the lock voltage through a choke.
+    """
+    high, low = corner.vdd, corner.vdd - MCML_SWING
     netlist = "\n".join([
+        f"vsup vdd 0 {corner.vdd}",
+        "xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias",
+        "xmb ib_mcml ib_mcml 0 0 sg13_lv_nmos w=2u l=1u",
+        "xmr ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u",
+        "xv2i lf ib_conv vtn vtp vcp vdd 0 v2i",
+        "xpump upp upn dnp dnn vtn vtp vcp lf test_en ib_pump vdd 0 pump",
+        "xforce force lf test_en vdd 0 force_switch",
         "xfilter lf 0 loop_filter",
-        "vac lf 0 dc 0 ac 1",
+        "xwire lf 0 cparasitic c=10f",
+        "vtest test_en 0 0",
+        "vforce force 0 0",
+        f"vupp upp 0 {low}", f"vupn upn 0 {high}", f"vdnp dnp 0 {low}", f"vdnn dnn 0 {high}",
+        f"vhold hold 0 {vctrl:.5f}",
+        "lhold hold lf 1meg",
+        "vac lf_ac 0 dc 0 ac 1",
+        "cac lf_ac lf 1",
     ])
     steps = []
     for label, frequency in (("low", "100k"), ("high", "500meg")):
         steps += [f"ac lin 1 {frequency} {frequency}",
-                  f"let g_{label} = real(-i(vac))", f"let b_{label} = imag(-i(vac))",
+                  f"let g_{label} = real(-i(vac) / v(lf))",
+                  f"let b_{label} = imag(-i(vac) / v(lf))",
                   f"echo \"filter_g_{label} $&g_{label}\"", f"echo \"filter_b_{label} $&b_{label}\""]
     run(corner, "filter", netlist, "\n".join(steps))
     values = {}

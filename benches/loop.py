@@ -69,7 +69,7 @@ def main():
 
     # proportional step and loop delay from single pulses at the lock point
     response = bench.loop_response(corner, trim["vforce"])
-    loop_filter = bench.filter_figures(corner)
+    loop_filter = bench.filter_figures(corner, result["vctrl_lock_v"])
     hold = (loop_filter["c1_pf"] + loop_filter["c2_pf"]) * 1e-12
     report("d_pct", min(response["up"]["d_pct"], response["down"]["d_pct"]))
     report("d_up_pct", response["up"]["d_pct"])
