@@ -335,17 +335,21 @@ def build(out):
     # rows
     # The clock buffers sit between master and slave of the upper flip-flop
     # and the replica latch between those of the lower one, so the clock
-    # and the gating clock stay within the middle of the block.
+    # stays within the middle of the block. Each slave faces the gates that
+    # its output drives: the exclusive-or, up gate and up buffer above, the
+    # retimed data buffer, replica exclusive-or, down gate and down buffer
+    # below, so that s1, s2, x, clkg and the gate outputs stay short.
     data = cell_parts(kit, devices, "xbd")
     clock = []
     for prefix in ("xbc1", "xbc2", "xbc3"):
         clock += cell_parts(kit, devices, prefix)
     clock += whole(kit, devices, "xrs")
-    replica = cell_parts(kit, devices, "xrl") + cell_parts(kit, devices, "xrx")
-    detect = cell_parts(kit, devices, "xxor")
-    gates = []
-    for prefix in ("xbu", "xup", "xdown", "xbdn"):
-        gates += cell_parts(kit, devices, prefix)
+    replica = cell_parts(kit, devices, "xrl")
+    gates = {"upper": [], "lower": []}
+    for prefix in ("xxor", "xup", "xbu"):
+        gates["upper"] += cell_parts(kit, devices, prefix)
+    for prefix in ("xbr", "xrx", "xdown", "xbdn"):
+        gates["lower"] += cell_parts(kit, devices, prefix)
     master = {flop: latch_parts(kit, devices, f"{flop}.xmaster") for flop in ("xff1", "xff2")}
     slave = {flop: latch_parts(kit, devices, f"{flop}.xslave")[::-1] for flop in ("xff1", "xff2")}
 
@@ -357,8 +361,8 @@ def build(out):
     start = max(upper_end, lower_end)
     upper_slave, upper_end = place(slave["xff1"], start)
     lower_slave, lower_end = place(slave["xff2"], start)
-    upper_tail, upper_end = place(gates, upper_end)
-    lower_tail, lower_end = place(detect, lower_end)
+    upper_tail, upper_end = place(gates["upper"], upper_end)
+    lower_tail, lower_end = place(gates["lower"], lower_end)
     rows = {"upper": head + upper_master + middle + upper_slave + upper_tail,
             "lower": lower_master + lower_middle + lower_slave + lower_tail}
 

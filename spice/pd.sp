@@ -18,12 +18,16 @@ xbc2   ckp  ckn  c    cbar vbn vck vss mcml_buf
 xbc3   ckp  ckn  c    cbar vbn vck vss mcml_buf
 
 * samplers
-* The falling-edge flip-flop gives the retimed data s2 on rdp and rdn.
 xff1   d    dbar c    cbar s1   s1n  vbn vdd vss mcml_dff
-xff2   d    dbar cbar c    rdp  rdn  vbn vdd vss mcml_dff
+xff2   d    dbar cbar c    s2   s2n  vbn vdd vss mcml_dff
+
+* retimed data
+* A unit buffer carries s2 to rdp and rdn, so that the two MCML-to-CMOS
+* buffers and the wire to the divider do not load the exclusive-or input.
+xbr    s2   s2n  rdp  rdn  vbn vdd vss mcml_buf
 
 * transition detect
-xxor   s1   s1n  rdp  rdn  x    xn   vbn vdd vss mcml_xor
+xxor   s1   s1n  s2   s2n  x    xn   vbn vdd vss mcml_xor
 
 * gating clock
 * The replica latch is held transparent and the replica exclusive-or has
