@@ -58,6 +58,33 @@ The failures met in the MCML family and its replica bias are listed below.
      - Reverted to the three-buffer detector, whose pulses reach +0.16 V in
        the same case. A faster detector needs level-shifted inputs for the
        lower pairs and stays open.
+   * - On the extracted detector clock to down was 500.6 ps at tt and
+       545.8 ps at ss_cold, and clock to up 435.6 ps at tt (pd bench).
+     - Stage delays read from the extracted detector at tt: clock buffer
+       40 ps, slave latch 170 ps to s1 and 200 ps to the retimed data,
+       exclusive-or 87 ps, AND gate 128 to 144 ps, output buffer 25 ps. The
+       retimed data also carried both MCML-to-CMOS buffers and their wire,
+       and the AND gate at half current into 2 R_L charged the output
+       buffer's input through about 3 kohm.
+     - A unit buffer drives rdp and rdn from s2, the exclusive-or runs at
+       two unit currents into R_L/2 and the AND gates at one unit current
+       into R_L, for 0.8 mA more. Clock to up and down are now 399.6 and
+       414.0 ps at tt.
+   * - Clock to up and down stay above 350 ps on the extracted detector:
+       399.6 and 414.0 ps at tt, 480.3 and 490.4 ps at ss_hot (pd bench).
+       At ss_hot the bench still counts 4 wrong or missing decisions of 8
+       at 10 ps, with an exclusive-or swing of 0.245 V.
+     - Every stage has a time constant of 60 to 80 ps and the symmetric
+       gates' lower pairs work in triode. Three further attempts were run
+       on the extracted netlist at tt. Upper pairs wider than lower ones
+       (exclusive-or 12 and 6 um, AND 6 and 3 um) moved delay from the AND
+       gate to the exclusive-or and gave 414 ps again. Slave latches at
+       twice the current gave 396 ps to up but 443 ps to down, as the clock
+       slowed by 10 ps. An ideal 0.1 V shift on the AND gates' lower-pair
+       inputs gave 401 ps, about 13 ps better.
+     - Open. The largest remaining stage is the slave latch, 167 to 190 ps
+       from its clock at tt; a faster slave needs its own clock buffer so
+       that the clock does not slow.
    * - Upper devices at L = 0.2 um for a lower threshold were slower.
      - More gate capacitance for little headroom gained.
      - Back to 0.13 um.
@@ -301,9 +328,20 @@ while drawing and extracting it are listed below.
        errors_10ps = 0 at both. At ss_hot x reaches 0.13 V of its 0.22 V swing
        in its half period (0.15 V on the schematic) and the down gate does
        not switch for data 10 ps late.
-     - Open. The exclusive-or and AND outputs need a tighter placement
-       inside each gate (shared diffusion, tracks over the devices) or a
-       faster circuit; the circuit was frozen for this layout.
+     - The bench now searches 0.8 ns. Faster gates (section 1) and a new
+       placement (next row) followed.
+   * - With the exclusive-or at the end of the lower row and the AND gates
+       at the end of the upper row, x carried 23.5 fF, clkg 31 fF and the
+       retimed data 18.5 fF (extraction), and x reached 0.13 V of its
+       swing in half a period at ss_hot.
+     - x crossed the channel to both gates, and clkg ran from the replica
+       exclusive-or in the lower middle to the right end.
+     - Each slave now faces the gates that its output drives: the
+       exclusive-or, up gate and up buffer above, the retimed data buffer,
+       replica exclusive-or, down gate and down buffer below. clkg falls to
+       25 fF and s1 to 18.5 fF; x stays near 24 fF, most of it coupling to
+       the exclusive-or's own devices and inputs under its track, since the
+       gate is now twice as wide.
    * - signoff does not measure the detector row in ``signoff/pd.toml``.
      - It reports that bias, mcml_bias, pump, v2i, loop_filter and
        mcml2cmos have no layout, although the row's cell is pd and the

@@ -103,12 +103,17 @@ def main():
         print("  %-8s pair gm/ID %4.1f  hold gm/ID %4.1f  regeneration gain %.2f"
               % (c, gp, gh, gh * swing / 2))
 
-    # symmetric gates: two halves at half current, the and gate at half
-    # of that into twice R_L
-    print("xor half           upper w=%.2fu  lower w=%.2fu  tail w=%.2fu"
+    # symmetric gates: the exclusive-or at two unit currents into R_L/2,
+    # for the wiring that its output carries to both AND gates, and the
+    # and gate at one unit current into R_L
+    w_xor_load = 2 * w_load
+    print("xor half           upper w=%.2fu  lower w=%.2fu  tail w=%.2fu" % (w_pair, w_clock, w_tail))
+    print("xor load R_L/2     rppd w=%.2fu l=%.2fu" % (w_xor_load, l_load))
+    print("and half           upper w=%.2fu  lower w=%.2fu  tail w=%.2fu  loads R_L"
           % (w_pair / 2, w_clock / 2, w_tail / 2))
-    print("and half           upper w=%.2fu  lower w=%.2fu  tail w=%.2fu  loads rppd w=%.2fu l=%.2fu"
-          % (w_pair / 4, w_clock / 4, w_tail / 4, w_load / 2, l_load))
+    for c in CORNERS:
+        swing = 2 * current[c] * rppd_ohm(w_xor_load, l_load, c)
+        print("  %-8s xor swing %.3f V (vdd/4 %.3f V)" % (c, swing, SUPPLY[c] / 4))
 
     # ------------------------------------------------------------------
     # Detector clock buffer
