@@ -411,12 +411,14 @@ def pulse_run(corner, name, vforce, transition):
 
 
 def loop_response(corner, vforce):
-    """Proportional step d of one up and one down pulse, and the loop delay, in the macro.
+    """Ring phase step, control-node step and loop delay of one up and one down pulse.
 
-    d is the ring's phase step over the half-UI pulse, so it counts the real
-    pulse charge, R1 and the ring's gain at the lock point. The loop delay
-    runs from the deciding clock edge at the detector (rising for up,
-    falling for down) to half of the ring's phase response.
+    The phase step over the half-UI pulse is given as a share of that half
+    UI, so it is the proportional step that the ring shows within the
+    settling window. The control node's step after the pulse gives the
+    pulse's charge. The loop delay runs from the deciding clock edge at the
+    detector's input (rising for up, falling for down) to half of the
+    ring's phase response.
     """
     reference = pulse_run(corner, "pulse_none", vforce, None)
     clock = reference["ckp"] - reference["ckn"]
@@ -442,11 +444,11 @@ def loop_response(corner, vforce):
         end = reference["time"][-1]
         late = [np.mean(run["vctrl"][run["time"] >= end - 1e-9]) for run in (wave, reference)]
         result[direction] = {
-            "d_pct": abs(response["step"]) / (0.5 * UI) * 100,
+            "step_pct": abs(response["step"]) / (0.5 * UI) * 100,
             "delay_ui": (response["half_time"] - decision) / UI,
             "dv_mv": float(late[0] - late[1]) * 1e3,
         }
-        note(f"{direction} pulse: d {result[direction]['d_pct']:.3f} %, delay "
+        note(f"{direction} pulse: phase step {result[direction]['step_pct']:.3f} %, delay "
              f"{result[direction]['delay_ui']:.3f} UI, vctrl {result[direction]['dv_mv']:+.3f} mV")
     return result
 

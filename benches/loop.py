@@ -70,13 +70,19 @@ def main():
     # proportional step and loop delay from single pulses at the lock point
     response = bench.loop_response(corner, trim["vforce"])
     loop_filter = bench.filter_figures(corner, result["vctrl_lock_v"])
+    # d = KVCO x Ip x R1 / f with Ip the charge of one real pulse over half a UI
     hold = (loop_filter["c1_pf"] + loop_filter["c2_pf"]) * 1e-12
-    report("d_pct", min(response["up"]["d_pct"], response["down"]["d_pct"]))
-    report("d_up_pct", response["up"]["d_pct"])
-    report("d_down_pct", response["down"]["d_pct"])
+    charge = {direction: abs(response[direction]["dv_mv"]) * 1e-3 * hold for direction in ("up", "down")}
+    step = {direction: trim["kvco"] * charge[direction] / (0.5 * UI) * loop_filter["r1_ohm"] * UI * 100
+            for direction in ("up", "down")}
+    report("d_pct", min(step.values()))
+    report("d_up_pct", step["up"])
+    report("d_down_pct", step["down"])
+    report("q_up_fc", charge["up"] * 1e15)
+    report("q_down_fc", charge["down"] * 1e15)
+    report("phase_step_up_pct", response["up"]["step_pct"])
+    report("phase_step_down_pct", response["down"]["step_pct"])
     report("loop_delay_ui", max(response["up"]["delay_ui"], response["down"]["delay_ui"]))
-    report("q_up_fc", abs(response["up"]["dv_mv"]) * 1e-3 * hold * 1e15)
-    report("q_down_fc", abs(response["down"]["dv_mv"]) * 1e-3 * hold * 1e15)
     for name in ("r1_ohm", "r1c1_ui", "r1c2_ui"):
         report(name, loop_filter[name])
     report("free_offset_pct", trim["free_offset"] * 100)
