@@ -1,21 +1,25 @@
 * vco testbench: open-loop ring through the test path
 * ----------------------------------------------------------------------
-* vco.sp  ring range, supply step and proportional step response
+* vco.sp  ring range, supply response and proportional pulse response
 * ----------------------------------------------------------------------
 .include ../spice/vco.sp
 
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-* sel 0 and 1 force the window ends, sel 2 a supply step near lock and
-* sel 3 a current step into vctrl near lock
-.param sel  = 0
-.param vf   = {sel == 0 ? 0.3 : (sel == 1 ? vdd - 0.3 : 0.45 * vdd)}
-.param sup  = {sel == 2 ? 0.03 : 0}
-.param inj  = {sel == 3 ? 1 : 0}
-.param vlo  = {vdd - 0.3}
+* sel 0 and 1 force the window ends, sel 2 the probe point, sel 3 the
+* lock point undisturbed, sel 4 the lock point 30 mV higher throughout,
+* sel 5 a 40 mV supply step and sel 6 a 0.5 ns current pulse into vctrl
+.param sel   = 0
+.param vlock = {0.45 * vdd}
+.param vf    = {sel == 0 ? 0.3 : (sel == 1 ? vdd - 0.3 : (sel == 2 ? 0.45 * vdd : vlock))}
+.param shift = {sel == 4 ? 0.03 : 0}
+.param sup   = {sel == 5 ? 0.04 : 0}
+.param inj   = {sel == 6 ? 1 : 0}
+.param tdist = 24n
+.param vlo   = {vdd - 0.3}
 
-vdd   vdd    0  pwl(0 {vdd} 30n {vdd} 30.5n {vdd + sup})
+vdd   vdd    0  pwl(0 {vdd + shift} {tdist} {vdd + shift} {tdist + 1n} {vdd + shift + sup})
 
 * ring enable and test mode, CMOS
 ven   en_s   0  pwl(0 0 5n 0 5.05n {vdd})
@@ -27,9 +31,9 @@ rtest test_s test_en 50
 vfs   vf_s   0  {vf}
 rfs   vf_s   vctrl_force 200
 
-* 25 uA step into vctrl, about 20 mV across R1 and the switch; the source
-* starts at vf so that it draws no current from the forced node
-vinj  inj_s  0  pwl(0 {vf} 22n {vf} 22.03n {vf + inj})
+* 25 uA for 0.5 ns into vctrl, four pump pulses' worth; the source rests
+* at vf so that it draws no current from the forced node
+vinj  inj_s  0  pwl(0 {vf} {tdist} {vf} {tdist + 20p} {vf + inj} {tdist + 0.5n} {vf + inj} {tdist + 0.52n} {vf})
 rinj  inj_s  vctrl 40k
 
 * idle pump inputs at MCML levels
@@ -44,8 +48,8 @@ vdnn  dnn    0  {vdd}
 xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias
 xmb   ib_mcml vbn vdd 0 mcml_bias
 xconv vctrl ib_conv vtn vtp vcp vdd 0 v2i
-xrb   vtn vtp ib_ring vpl vdd 0 vco_bias
-xvco  vtn vpl vbn en outp outn vdd 0 vco
+xrb   vtn vtp ib_ring vpl vcn vdd 0 vco_bias
+xvco  vtn vcn vpl vbn en outp outn vdd 0 vco
 xpump upp upn dnp dnn vtn vtp vcp vctrl test_en ib_pump vdd 0 pump
 xfilt vctrl 0 loop_filter
 xforce vctrl_force vctrl test_en vdd 0 force_switch
@@ -66,16 +70,19 @@ xw2   outn 0 cparasitic c=10f
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
-save outp outn vctrl xvco.xc1.tail xvco.xc2.tail xvco.xc3.tail xvco.xc4.tail
+save vdd outp outn xvco.xc1.tail xvco.xc2.tail xvco.xc3.tail xvco.xc4.tail
 set tailmin = 10
-set fmin = -1
-set fmax = -1
-set fa = -1
-set resp = -1
-set lag = -1
+set failed = 0
+let td = 24e-9
+let tstep = 5e-12
 
-foreach s 0 1 2 3
+* Runs in a fixed order: each run and its linearized copy make two plots,
+* so the disturbed runs read the undisturbed crossing times from tran8.
+foreach s 0 1 2 3 4 5 6
   alterparam sel = $s
+  if $s gt 2
+    alterparam vlock = $vlock
+  end
   reset
   if $s = 0
     tran 5p 40e-9
@@ -83,28 +90,31 @@ foreach s 0 1 2 3
   if $s = 1
     tran 5p 25e-9
   end
-  if $s gt 1
-    tran 5p 44e-9
+  if $s = 2
+    tran 5p 22e-9
   end
-  linearize outp outn xvco.xc1.tail xvco.xc2.tail xvco.xc3.tail xvco.xc4.tail
+  if $s gt 2
+    tran 5p 35.5e-9
+  end
+  linearize vdd outp outn xvco.xc1.tail xvco.xc2.tail xvco.xc3.tail xvco.xc4.tail
 
-  * rising crossings of outp - outn, interpolated
-  let tstep = 5e-12
+  * crossings of outp - outn either way, interpolated
   let vd   = v(outp) - v(outn)
   let n    = length(vd)
   let v0   = vd[0,n-2]
   let v1   = vd[1,n-1]
   let t0   = time[0,n-2]
   let rise = (v0 lt 0) * (v1 ge 0)
-  let tcr  = t0 + tstep * v0 / (v0 - v1 + 1e-30 * (1 - rise))
+  let fall = (v0 ge 0) * (v1 lt 0)
+  let any  = rise + fall
+  let tcr  = t0 + tstep * v0 / (v0 - v1 + 1e-30 * (1 - any))
 
   * lowest tail after the ring has started
   let late = time gt 10e-9
-  let tl1  = minimum(v(xvco.xc1.tail) + 10 * (1 - late))
+  let tl   = minimum(v(xvco.xc1.tail) + 10 * (1 - late))
   let tl2  = minimum(v(xvco.xc2.tail) + 10 * (1 - late))
   let tl3  = minimum(v(xvco.xc3.tail) + 10 * (1 - late))
   let tl4  = minimum(v(xvco.xc4.tail) + 10 * (1 - late))
-  let tl   = tl1
   if tl2 lt tl
     let tl = tl2
   end
@@ -118,19 +128,22 @@ foreach s 0 1 2 3
     set tailmin = $&tl
   end
 
-  * mean frequency over three windows
+  * mean frequency from rising crossings in a window
   let ta = 12e-9
   let tb = 25e-9
   if $s = 0
     let tb = 40e-9
   end
   if $s = 2
-    let ta = 20e-9
-    let tb = 30e-9
+    let tb = 22e-9
   end
   if $s = 3
     let ta = 14e-9
-    let tb = 22e-9
+    let tb = 35e-9
+  end
+  if $s = 4
+    let ta = 14e-9
+    let tb = 35e-9
   end
   let sel1 = rise * (t0 gt ta) * (t0 lt tb)
   let cnt  = mean(sel1) * length(sel1)
@@ -139,6 +152,7 @@ foreach s 0 1 2 3
   let f1   = (cnt - 1) / (last - frst) / 1e9
   if cnt lt 4
     let f1 = -1
+    set failed = 1
   end
   if $s = 0
     set fmin = $&f1
@@ -147,61 +161,134 @@ foreach s 0 1 2 3
     set fmax = $&f1
   end
 
-  * supply step, window after it
+  * lock point, quadratic through the window ends and the probe
   if $s = 2
-    let sel2 = rise * (t0 gt 34e-9) * (t0 lt 44e-9)
-    let cnt2 = mean(sel2) * length(sel2)
-    let last = maximum(tcr * sel2)
-    let frst = minimum(tcr * sel2 + (1 - sel2))
-    let f2   = (cnt2 - 1) / (last - frst) / 1e9
-    let dsup = abs(f2 / f1 - 1) * 100
-    if cnt2 lt 4
-      let dsup = 1000
+    let fminv = $fmin
+    let fmaxv = $fmax
+    let xa = 0.3
+    let vsup = v(vdd)
+    let xb = 0.45 * vsup[0]
+    let xc = vsup[0] - 0.3
+    let sab = (f1 - fminv) / (xb - xa)
+    let sbc = (fmaxv - f1) / (xc - xb)
+    let qa  = (sbc - sab) / (xc - xa)
+    let qb  = sab - qa * (xa + xb)
+    let qc  = fminv - qa * xa * xa - qb * xa
+    let disc = qb * qb - 4 * qa * (qc - 1)
+    if abs(qa) lt 1e-6
+      let vlockv = (1 - qc) / qb
+    else
+      if disc lt 0
+        let disc = 0
+        set failed = 1
+      end
+      let vlockv = (sqrt(disc) - qb) / (2 * qa)
     end
-    set fa = $&dsup
+    if vlockv lt xa or vlockv gt xc
+      set failed = 1
+      let vlockv = xb
+    end
+    let kvcov = 2 * qa * vlockv + qb
+    set vlock = $&vlockv
+    set kvco = $&kvcov
   end
 
-  * step response, period by period against the settled change
-  * C1 keeps charging after the step and the periods keep shortening, so
-  * the settled change is a line fitted to periods 4 to 8 and taken back
-  * to each of the first periods.
+  * crossing list from 3 ns before the disturbance
+  let sela = any * (t0 gt td - 3e-9)
+  let prev = td - 3e-9
+  let clist = vector(30)
+  let k = 0
+  while k lt 30
+    let selk = sela * (tcr gt prev + 1e-13)
+    let next = minimum(tcr * selk + (1 - selk))
+    let clist[k] = next
+    let prev = next
+    let k = k + 1
+  end
   if $s = 3
-    let pref = 1e-9 / f1
-    let sela = rise * (t0 gt 22e-9)
-    let prev = minimum(tcr * sela + (1 - sela))
-    let plist = vector(8)
+    let fref = f1
+    let rc = clist
+  end
+
+  * static supply response against the undisturbed run
+  if $s = 4
+    let dsup = abs(f1 / tran8.fref - 1) * 100
+    set supply = $&dsup
+    if f1 lt 0 or tran8.fref lt 0
+      set failed = 1
+    end
+  end
+
+  * phase gained over the undisturbed run, positive when faster
+  if $s gt 4
+    let phi  = tran8.rc - clist
+    let after = (tran8.rc gt td) * (tran8.rc lt td + 10e-9)
+    if clist[29] lt td + 10e-9
+      set failed = 1
+    end
+  end
+
+  * supply step: worst phase in 10 ns and fastest 2 ns stretch
+  if $s = 5
+    let stepph = maximum(abs(phi) * after) * 1e12
+    let half = 0.5 / tran8.fref / 1e9
+    let m = floor(2e-9 / half + 0.5)
+    let peak = 0
     let k = 0
-    while k lt 8
-      let selk = sela * (tcr gt prev + 1e-12)
-      let next = minimum(tcr * selk + (1 - selk))
-      let plist[k] = next - prev
-      let prev = next
+    while k + m lt 30
+      let tk = tran8.rc[k]
+      if tk ge td and tran8.rc[k+m] le td + 10e-9
+        let rate = abs((phi[k+m] - phi[k]) / (tran8.rc[k+m] - tk)) * 100
+        if rate gt peak
+          let peak = rate
+        end
+      end
       let k = k + 1
     end
-    let slope = (mean(plist[5,7]) - mean(plist[3,4])) / 2.5
-    let dset = mean(plist[3,7]) - pref + slope * (vector(8) - 5)
-    let frac = (plist - pref) / dset
-    let rsum = (frac[0] + frac[1]) * 50
-    let lps  = mean((1 - frac) * plist) * 8e12
-    if abs(dset[0]) lt 1e-13
-      let rsum = -1000
+    set stepphase = $&stepph
+    set steppeak = $&peak
+  end
+
+  * pulse: a line through the last 5 ns carries the integral path back to
+  * the pulse centre, and the share reached 0.5 ns after the pulse is the
+  * immediate part
+  if $s = 6
+    let tc   = td + 0.25e-9
+    let fit  = (tran8.rc gt td + 5e-9) * (tran8.rc lt td + 10e-9)
+    let nfit = mean(fit) * 30
+    let xm   = mean(fit * (tran8.rc - tc)) * 30 / nfit
+    let ym   = mean(fit * phi) * 30 / nfit
+    let slope = mean(fit * (tran8.rc - tc - xm) * (phi - ym)) / mean(fit * (tran8.rc - tc - xm) ^ 2)
+    let base = ym - slope * xm
+    let line = base + slope * (tran8.rc - tc)
+    let early = (tran8.rc ge td + 1e-9) * (tran8.rc lt td + 1.5e-9)
+    let nearly = mean(early) * 30
+    let rsum = mean(early * phi / line) * 30 / (nearly + 1e-9) * 100
+    let short = 1 - phi / line
+    let win  = (tran8.rc gt td) * (tran8.rc le td + 8e-9)
+    let gap  = tran8.rc[1,29] - tran8.rc[0,28]
+    let lps  = (mean(win[1,29] * short[1,29] * gap) * 29 - 0.25e-9) * 1e12
+    set response = $&rsum
+    set lag = $&lps
+    if nfit lt 6 or nearly lt 1 or abs(base) lt 1e-13
+      set failed = 1
     end
-    set resp = $&rsum
-    set lag  = $&lps
   end
 end
 
-let fminv = $fmin
-let fmaxv = $fmax
-let supv  = $fa
-let tailv = $tailmin
-let respv = $resp
-let lagv  = $lag
-echo "fmin_ghz = $&fminv"
-echo "fmax_ghz = $&fmaxv"
-echo "supply_pct_per_30mv = $&supv"
-echo "tail_v = $&tailv"
-echo "pulse_response_pct = $&respv"
-echo "pulse_lag_ps = $&lagv"
+if $failed = 0
+  echo "fmin_ghz = $fmin"
+  echo "fmax_ghz = $fmax"
+  echo "vlock_v = $vlock"
+  echo "kvco_ghz_per_v = $kvco"
+  echo "supply_pct_per_30mv = $supply"
+  echo "step_phase_ps = $stepphase"
+  echo "step_peak_pct = $steppeak"
+  echo "tail_v = $tailmin"
+  echo "pulse_response_pct = $response"
+  echo "pulse_lag_ps = $lag"
+else
+  echo "vco: a window, crossing list or fit did not complete, no figures"
+end
 .endc
 .end

@@ -4,19 +4,42 @@
 .subckt bias vdd vss ib_mcml ib_ring ib_conv ib_pump
 
 * reference pair
-xmn1 ngate   ngate vss  vss  sg13_lv_nmos w=3.11u  l=1u   ng=1  $ 10 uA at gm/ID 12
-xmn2 pgate   ngate nsrc vss  sg13_lv_nmos w=12.44u l=1u   ng=4  $ four times xmn1
+xmn1 n1d     ngate vss  vss  sg13_lv_nmos w=3.11u  l=1u   ng=1  $ 10 uA at gm/ID 12
+xmn2 n2d     ngate nsrc vss  sg13_lv_nmos w=12.44u l=1u   ng=4  $ four times xmn1
 xr1  nsrc    vss   vss  rppd w=1u         l=35.3u               $ sets gm of xmn1
 
 * PMOS mirror
-xmp1 ngate   pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ 10 uA at gm/ID 10
-xmp2 pgate   pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ matches xmp1
+xmp1 p1d     pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ 10 uA at gm/ID 10
+xmp2 p2d     pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ matches xmp1
+
+* core cascodes
+* Both mirrors are low-voltage cascodes, so each pair of devices sees equal
+* drain voltages whatever vdd does. Uncascoded, the drains of xmn2 and xmp1
+* followed vdd and the core moved 1.4 to 2.2 % per 30 mV.
+xmk1 ngate   vcpb  p1d  vdd  sg13_lv_pmos w=6.88u  l=0.5u ng=2  $ low Vsg, xmp1 keeps 0.15 V or more
+xmk2 pgate   vcpb  p2d  vdd  sg13_lv_pmos w=6.88u  l=0.5u ng=2  $ as xmk1
+xmk3 ngate   vcnb  n1d  vss  sg13_lv_nmos w=3.11u  l=0.5u ng=1  $ low Vgs, xmn1 keeps 0.1 V or more
+xmk4 pgate   vcnb  n2d  vss  sg13_lv_nmos w=12.44u l=0.5u ng=4  $ four times xmk3
+
+* cascode gates
+* Each gate is a diode fed by a core copy, so it holds still when vdd moves.
+* xmgk pulls vcpb down with the start-up, because the cascodes block the
+* core until vcpb has current.
+xmgp vcpb    vcpb  vdd  vdd  sg13_lv_pmos w=1u     l=1u         $ about 0.25 V more Vsg than xmk1
+xmgs vcpb    ngate vss  vss  sg13_lv_nmos w=3.11u  l=1u         $ core copy, 10 uA
+xmgk vcpb    kick  vss  vss  sg13_lv_nmos w=0.5u   l=0.5u       $ as xms1
+xmgn vcnb    vcnb  vss  vss  sg13_lv_nmos w=1u     l=2u         $ about 0.15 V more Vgs than xmk3
+xmgt vcnb    pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ core copy, 10 uA
 
 * outputs
-xmp3 ib_mcml pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
-xmp4 ib_ring pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
-xmp5 ib_conv pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
-xmp6 ib_pump pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
+xmp3 p3d     pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
+xmp4 p4d     pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
+xmp5 p5d     pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
+xmp6 p6d     pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
+xmq3 ib_mcml vcpb  p3d  vdd  sg13_lv_pmos w=6.88u  l=0.5u ng=2  $ output cascode, as xmk1
+xmq4 ib_ring vcpb  p4d  vdd  sg13_lv_pmos w=6.88u  l=0.5u ng=2  $ output cascode, as xmk1
+xmq5 ib_conv vcpb  p5d  vdd  sg13_lv_pmos w=6.88u  l=0.5u ng=2  $ output cascode, as xmk1
+xmq6 ib_pump vcpb  p6d  vdd  sg13_lv_pmos w=6.88u  l=0.5u ng=2  $ output cascode, as xmk1
 
 * start-up
 * kick is held high by the weak load until the core runs, then xms2 pulls it

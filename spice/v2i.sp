@@ -4,28 +4,38 @@
 .subckt v2i vctrl ib vtn vtp vcp vdd vss
 
 * floor current
-xmb  ib   ib    vss  vss sg13_lv_nmos w=2u  l=1u               $ 10 uA diode
-xmf  cd   ib    vss  vss sg13_lv_nmos w=2u  l=1u               $ 10 uA floor, ring still runs at 0.3 V, ss_cold
+* The bias current enters through a second diode, so its input node is
+* also a vss-referred cascode gate that moves with neither vdd nor vctrl.
+xmb2 ib   ib    ibd  vss sg13_lv_nmos w=4u  l=0.5u             $ stacked diode, xmk gate 0.8 to 0.9 V
+xmb  ibd  ibd   vss  vss sg13_lv_nmos w=2u  l=1u               $ 10 uA diode
+xmf  cd   ibd   vss  vss sg13_lv_nmos w=2u  l=1u               $ 10 uA floor, ring still runs at 0.3 V, ss_cold
 
 * degenerated converter
 xmc  cd   vctrl src  vss sg13_lv_nmos w=20u l=0.3u ng=4         $ L = 0.3 um keeps it off at 0.3 V, ff_cold
 xrd  src  vss   vss  rppd w=1u l=10.4u                         $ R_deg, 2.7 kohm
 
 * converter cascode
-* The cascode gate is a PMOS follower of vctrl, so the converter drain sits
-* near vctrl instead of following vdd.
-xmk  vcp  vcg   cd   vss sg13_lv_nmos w=20u l=0.13u ng=4       $ low Vgs, keeps xmc saturated
-xmg  vss  vctrl vcg  vdd sg13_lv_pmos w=2u  l=0.13u            $ follower, vcg one Vsg above vctrl
-xmgb vcg  vtp   vdd  vdd sg13_lv_pmos w=2u  l=0.3u             $ follower bias, Iconv/10
+* A follower of vctrl reached vdd at ss_cold and passed vdd to the
+* converter drain, so the gate is held from the floor input instead.
+xmk  vcp  ib    cd   vss sg13_lv_nmos w=20u l=0.13u ng=4       $ low Vgs, xmc keeps 0.2 V at the lock point
 
 * cascoded PMOS mirror
 * The cascode gates sit one Rc drop below the mirror gates, so both mirror
-* drains stay at the same voltage whatever vdd does.
-xrc  vtp  vcp   vss  rppd w=1u l=3.85u                         $ Rc, 1 kohm, keeps headroom at ss_hot
+* drains stay at the same voltage whatever vdd does. With Rc at 1 kohm and
+* 0.13 um cascodes the mirror devices ran at 70 mV and the converter moved
+* 1.2 % per 40 mV at ss_cold.
+xrc  vtp  vcp   vss  rppd w=1u l=7.7u                          $ Rc, 2 kohm, about 0.1 V across xmpd at the lock point
 xmpd pd   vtp   vdd  vdd sg13_lv_pmos w=20u l=0.3u ng=4        $ unit PMOS, carries Iconv, Vsg 0.6 V at 120 uA, ss_hot
-xmcd vtp  vcp   pd   pd  sg13_lv_pmos w=20u l=0.13u ng=4       $ cascode in its own well, low Vsg
+xmcd vtp  vcp   pd   pd  sg13_lv_pmos w=20u l=0.3u  ng=4       $ cascode in its own well, L = 0.3 um for output resistance
 xmpm pm   vtp   vdd  vdd sg13_lv_pmos w=20u l=0.3u ng=4        $ as xmpd
-xmcm vtn  vcp   pm   pm  sg13_lv_pmos w=20u l=0.13u ng=4       $ as xmcd
-xmnd vtn  vtn   vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail, diode
+xmcm vtn  vcp   pm   pm  sg13_lv_pmos w=20u l=0.3u  ng=4       $ as xmcd
+
+* tail reference
+* A low-voltage cascode like the ring tails, so the unit tail here and in
+* each ring cell sit at the same drain voltage, set by vcr.
+xmnd nd   vtn   vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail
+xmnk vtn  vcr   nd   vss sg13_lv_nmos w=10u   l=0.3u ng=2      $ unit tail cascode
+xmvp vcr  vtp   vdd  vdd sg13_lv_pmos w=5u    l=0.3u           $ Iconv/4, uncascoded like its copy in vco_bias
+xmvn vcr  vcr   vss  vss sg13_lv_nmos w=1u    l=2u             $ tail drain near 0.15 V over the window
 
 .ends v2i

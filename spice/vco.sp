@@ -1,13 +1,13 @@
 * ----------------------------------------------------------------------
 * vco.sp  four-stage differential ring with output buffer
 * ----------------------------------------------------------------------
-.subckt vco vtn vpl vbn en outp outn vdd vss
+.subckt vco vtn vcn vpl vbn en outp outn vdd vss
 
 * ring, crossed once at the last stage
-xc1 r4n r4p r1p r1n vtn vpl vdd vss vco_cell
-xc2 r1p r1n r2p r2n vtn vpl vdd vss vco_cell
-xc3 r2p r2n r3p r3n vtn vpl vdd vss vco_cell
-xc4 r3p r3n r4p r4n vtn vpl vdd vss vco_cell
+xc1 r4n r4p r1p r1n vtn vcn vpl vdd vss vco_cell
+xc2 r1p r1n r2p r2n vtn vcn vpl vdd vss vco_cell
+xc3 r2p r2n r3p r3n vtn vcn vpl vdd vss vco_cell
+xc4 r3p r3n r4p r4n vtn vcn vpl vdd vss vco_cell
 
 * hold
 * While en is low r4p is pulled well below the swing, so every cell sits at

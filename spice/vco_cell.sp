@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * vco_cell.sp  low-swing ring delay cell with triode loads
 * ----------------------------------------------------------------------
-.subckt vco_cell inp inn outp outn vtn vpl vdd vss
+.subckt vco_cell inp inn outp outn vtn vcn vpl vdd vss
 
 * triode loads
 xml1 outn vpl  vdd  vdd sg13_lv_pmos w=1.5u l=0.13u           $ 80 uA at 0.4 V drop with vpl at 0.15 V, ss_cold
@@ -16,6 +16,8 @@ xmi1 outn inp  tail vss sg13_lv_nmos w=6u   l=0.13u ng=2       $ gm/ID 16 at hal
 xmi2 outp inn  tail vss sg13_lv_nmos w=6u   l=0.13u ng=2       $ as xmi1
 
 * tail
-xmt  tail vtn  vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail, Iconv at gm/ID 10
+* The cascode holds the tail's drain while the pair's sources follow vdd.
+xmt  tb   vtn  vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail, Iconv at gm/ID 10
+xmtk tail vcn  tb   vss sg13_lv_nmos w=10u   l=0.3u ng=2      $ unit tail cascode, 0.1 V across at ss_cold
 
 .ends vco_cell
