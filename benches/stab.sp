@@ -73,7 +73,7 @@ xwb   vbn 0 cparasitic c=50f
 .param ringpos=0.5
 vctl  rctl 0 {0.3 + ringpos * (vdd - 0.6)}
 xconv rctl ib_conv vtn vtp vcp vdd 0 v2i
-xrb   vtn vtp ib_ring vpl vcn vdd 0 vco_bias
+xrb   rctl vtn vtp ib_ring vpl vcn vdd 0 vco_bias
 iring 0 xrb.vref dc 0 ac 0
 vrin  rin 0 {vdd - 0.2}
 xrc1  rin rin ro1 ro2 vtn vcn vpl vdd 0 vco_cell

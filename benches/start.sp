@@ -25,7 +25,7 @@ vpump ib_pump_out ib_pump 0
 
 xmcml  ib_mcml vbn vdd 0 mcml_bias
 xv2i   vctrl ib_conv vtn vtp vcp vdd 0 v2i
-xringb vtn vtp ib_ring vpl vcn vdd 0 vco_bias
+xringb vctrl vtn vtp ib_ring vpl vcn vdd 0 vco_bias
 * pump idle, driven by an MCML gate held at up and down low
 xr3    vdd inlo 0 rppd w=0.5u l=10u
 xr4    inlo 0   0 rppd w=0.5u l=30u

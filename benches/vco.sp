@@ -48,7 +48,7 @@ vdnn  dnn    0  {vdd}
 xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias
 xmb   ib_mcml vbn vdd 0 mcml_bias
 xconv vctrl ib_conv vtn vtp vcp vdd 0 v2i
-xrb   vtn vtp ib_ring vpl vcn vdd 0 vco_bias
+xrb   vctrl vtn vtp ib_ring vpl vcn vdd 0 vco_bias
 xvco  vtn vcn vpl vbn en outp outn vdd 0 vco
 xpump upp upn dnp dnn vtn vtp vcp vctrl test_en ib_pump vdd 0 pump
 xfilt vctrl 0 loop_filter

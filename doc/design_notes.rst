@@ -176,6 +176,65 @@ filter are listed below.
      - C1 raised to 100 pF (integral step near d/240). The loop then locked
        in 144 UI with 9.7 ps of jitter at tt.
 
+   * - After a 40 mV supply step with a 1 ns edge the ring gained 110 ps of
+       phase in 10 ns, with a 2 ns stretch 2.1 % fast, and moved 0.68 % per
+       30 mV when settled (vco bench, tt).
+     - The constant-gm core and its outputs moved 1.4 to 2.2 % per 30 mV,
+       because the drains of xmn2, xmp1 and the output PMOS follow vdd. The
+       unit ring tail at L = 0.5 um changes its current by 3.6 % per 100 mV
+       of drain voltage (L = 1 um is no better), and the tail's drain follows
+       vdd.
+     - Low-voltage cascodes on both core mirrors and on every output, with
+       gate diodes fed by core copies (0.07 to 0.15 % per 30 mV in a DC
+       sweep); each ring tail and the converter's tail reference cascoded at
+       a gate set by a quarter-Iconv diode.
+   * - With the core cascode gates fed through rppd resistors the core still
+       moved about 1 % per 30 mV (DC sweep, tt to ss_cold).
+     - The gate diodes ran in strong inversion on a current that follows
+       vdd, so the gates moved 20 mV for 40 mV of supply.
+     - Gate diodes fed by core copies, a start-up pull on vcpb, and
+       low-voltage cascodes on both sides, which make the drains of each
+       mirror pair equal whatever the gates do.
+   * - The converter current moved 1.2 % per 40 mV at ss_cold mid-window.
+     - The vctrl follower that set the converter cascode gate ran out of
+       headroom and reached 1.06 V, so the converter drain followed vdd; and
+       with Rc at 1 kohm the converter PMOS ran at 70 mV of drain voltage.
+     - Cascode gate from a stacked diode on the floor input, Rc 2 kohm and
+       0.3 um PMOS cascodes (0.18 to 0.63 % per 30 mV at mid-window, DC).
+       A gate fed by a quarter-Iconv copy had a zero-current state and
+       never started; a gate one 28 kohm drop above the floor diode starved
+       the converter at 37 uA at ss_cold.
+   * - A stacked-diode cascode at the ring bias input left the bias output
+       cascode no headroom, and the swing drop moved 1.4 % per 30 mV at
+       ss_hot.
+     - The input node sat at 0.86 V at ss_cold.
+     - The swing mirror is cascoded at vcn by a wide device and its input is
+       a single diode.
+   * - With the cascodes the ring still gained 42 ps in 10 ns after the step
+       and peaked at 1.27 % (vco bench, tt).
+     - vtn took a 3 mV bump from the converter mirror's drains on the supply
+       edge, and the fast-path copy of vtn passed it to the load gates
+       (5 mV more Vsg).
+     - The fast path is a half copy of the converter NMOS driven by vctrl,
+       and vtn is held by 2 pF (peak 0.74 % at tt).
+   * - vref lagged vdd by 19 mV during the supply edge.
+     - The node's load to vss behind the 40 kohm swing resistor.
+     - Ccs, 0.25 pF from vref to vdd.
+   * - The bias outputs rose about 1 % after the step and took tens of
+       nanoseconds to settle.
+     - The bias gate lines moved against the rails their devices are
+       referred to.
+     - 1 pF from each gate line to its rail.
+   * - The settled ring still moved 0.36 % per 30 mV (vco bench, tt).
+     - The ring bias amplifier's offset moved 1.1 mV per 30 mV, because
+       vdd moves the drains of xma6 and xma8 and of neither partner.
+     - L = 2 um for the amplifier mirrors, which halves it (0.29 % per
+       30 mV at tt). The rest is open.
+   * - The vctrl-driven fast path gave 125 % of the settled step at once
+       (vco bench pulse_response_pct, tt and ss_hot).
+     - Rf of 6.1 kohm was sized for the old half copy of Iconv.
+     - Rf 4.9 kohm.
+
 4. Charge pump
 ==============
 

@@ -50,6 +50,17 @@ def main():
     print(f"rppd            r = {r_ohm / 1e3:6.2f} kohm  w = {R_WIDTH} um  l = {r_len} um")
     print(f"pmos mirror     w = {w_p:6.2f} um  l = {L_CORE} um  vsg = {vsg:.3f} V, {len(OUTPUTS)} outputs")
 
+    # low-voltage cascodes: the gate diodes run at a higher density than the
+    # cascodes, so each mirror device keeps 0.15 to 0.3 V across it
+    print(f"pmos cascode    w = {w_p:6.2f} um  l = 0.5 um  core and all four outputs")
+    print(f"nmos cascode    w = {w_n1:6.2f} um  l = 0.5 um  on xmn1, four times as wide on xmn2")
+    print("pcascode gate   w =   1.00 um  l = 1.0 um  diode fed by a core copy")
+    print("ncascode gate   w =   1.00 um  l = 2.0 um  diode fed by a core copy")
+
+    # gate lines held to their rails against supply edges
+    side = (1e-12 / 1.5e-15) ** 0.5
+    print(f"gate holding    4 x cap_cmim {side:.1f} x {side:.1f} um  (1 pF each)")
+
     # start-up: sink a core copy, weak pull-up well below it
     print(f"start-up sense  w = {w_n1:6.2f} um  l = {L_CORE} um  (copy of the nmos diode)")
     print("start-up pull   w =   0.50 um  l = 0.5 um")

@@ -18,6 +18,11 @@ RPPD_TC1 = 170e-6          # 1/K
 CMIM_AREA = 1.5e-15        # F per um^2
 
 I_BIAS = 10e-6             # each ib_* from the bias cell
+R_DEG = 2.7e3              # converter degeneration
+R_CASCODE = 2.0e3          # Rc; at 1 kohm the mirror devices ran at 70 mV
+W_CONV, L_CONV = 20.0, 0.3
+W_PMOS = 20.0              # unit converter PMOS, checked below
+I_FLOOR = I_BIAS
 I_LOCK = 50e-6             # Iconv with the ring at 1 GHz, tt
 V_SWING = 0.4              # ring swing below vdd
 I_LOAD_SS = 80e-6          # fmax of 1.15 GHz plus 15 %, ss_cold
@@ -55,6 +60,10 @@ ntt = Table("nmos", "tt")
 w_tail = round(width_um(ntt, 0.5, 0.3, 10, I_LOCK), 2)
 w_pair = round_up(width_um(ntt, 0.13, 0.3, 16, I_LOCK / 2), 0.5)
 
+# The tail cascode sits near weak inversion, so its Vgs stays low and the
+# tail keeps about 0.15 V of drain voltage under it.
+w_cascode = round_up(width_um(ntt, 0.3, 0.3, 14, I_LOCK), 2)
+
 pss = Table("pmos", "ss_cold")
 vsg_load = VDD["ss_cold"] - VPL_MIN
 id_03 = pss.at_vgs(0.13, 0.3, vsg_load)["id_a"]
@@ -69,6 +78,7 @@ print(f"  tail unit    W = {w_tail:5.2f} um  L = 0.5 um   gm/ID 10 at {I_LOCK * 
 print(f"  input pair   W = {w_pair:5.2f} um  L = 0.13 um  gm/ID 16 at {I_LOCK * 5e5:.0f} uA, tt")
 print(f"  load         W = {w_load:5.2f} um  L = 0.13 um  {I_LOAD_SS * 1e6:.0f} uA at {V_SWING} V drop, vpl {VPL_MIN} V, ss_cold")
 print(f"  timing cap   {side_timing:.1f} x {side_timing:.1f} um  ({C_TIMING * 1e15:.0f} fF)")
+print(f"  tail cascode W = {w_cascode:5.2f} um  L = 0.3 um   gate vcn, about 0.1 V across at the top of the window, ss_cold")
 print("  tail headroom at the crossing (vdd - swing/2 - Vgs of the pair at Iconv/2)")
 for corner in CORNERS:
     table = Table("nmos", corner)
@@ -82,24 +92,32 @@ for corner in CORNERS:
 r_swing = V_SWING / I_BIAS
 c_loads = 9 * Table("pmos", "tt").at_vgs(0.13, 0.3, 0.8)["cgg_f"] * w_load
 c_ff = 0.7e-12   # 0.5 pF left 57 degrees of ring bias margin at ff_cold and 0.3 V
+c_vtn = 2e-12    # vtn pole near 4 ns, so a supply edge on the mirror drains stays small
+c_vcn = 0.5e-12
+c_swing = 0.25e-12
 
-# Rf carries half of Iconv, and its drop must follow the load gate slope
-# dvpl/dIconv of about 3 kohm near lock, tt.
-R_FF = 6.1e3
+# Rf carries half of the converter NMOS current, and its drop must follow
+# the load gate slope dvpl/dIconv near lock. 6.1 kohm gave 125 % of the
+# settled step at once (vco bench pulse_response_pct, tt and ss_hot).
+R_FF = 4.9e3
 print("ring bias")
 print(f"  swing resistor  {r_swing / 1e3:.0f} kohm  rppd w = 0.5 um  l = {rppd_length(r_swing, 0.5):.1f} um")
-print(f"  fast-path copy  W = {w_tail / 2:.2f} um  L = 0.5 um  (Iconv/2)")
+print(f"  swing cascode   W = 8.00 um  L = 0.3 um  (gate vcn, xmr keeps 0.14 V at the window bottom)")
+print(f"  Ccs             {cmim_side(c_swing):.1f} x {cmim_side(c_swing):.1f} um  ({c_swing * 1e15:.0f} fF, vref to vdd)")
+print(f"  fast-path copy  W = {W_CONV / 2:.2f} um  L = {L_CONV} um  (half the converter, from vctrl)")
+print(f"  fast-path R_deg {2 * R_DEG / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(2 * R_DEG, 1):.1f} um")
 print(f"  Rf              {R_FF / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_FF, 1):.1f} um")
 print(f"  Cff             {cmim_side(c_ff):.1f} x {cmim_side(c_ff):.1f} um  ({c_ff * 1e15:.0f} fF)")
+print(f"  amplifier mirrors W = 1.00 um  L = 2 um  (vdd moves the drains of xma6 and xma8 only)")
+print(f"  Cvt             {cmim_side(c_vtn):.1f} x {cmim_side(c_vtn):.1f} um  ({c_vtn * 1e15:.0f} fF, vtn to vss)")
+print(f"  vcn copy        W = {W_PMOS / 4:.2f} um  L = 0.3 um  (Iconv/4)")
+print(f"  vcn diode       W = 1.00 um  L = 2 um  (tail drain near 0.15 V at the lock point)")
+print(f"  Ccn             {cmim_side(c_vcn):.1f} x {cmim_side(c_vcn):.1f} um  ({c_vcn * 1e15:.0f} fF)")
 print(f"  fast-path share Cff / (Cff + load gates) = {c_ff / (c_ff + c_loads):.2f}")
 
 # ----------------------------------------------------------------------
 # Converter
 # ----------------------------------------------------------------------
-R_DEG = 2.7e3
-R_CASCODE = 1.0e3
-W_CONV, L_CONV = 20.0, 0.3
-I_FLOOR = I_BIAS
 
 phot = Table("pmos", "ss_hot")
 w_pmos = round_up(I_CONV_TOP / phot.at_vgs(0.3, 0.6, 0.6)["id_a"], 4)
@@ -123,10 +141,11 @@ print("converter")
 print(f"  R_deg        {R_DEG / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_DEG, 1):.1f} um")
 print(f"  converter    W = {W_CONV:.2f} um  L = {L_CONV} um")
 print(f"  unit PMOS    W = {w_pmos:.2f} um  L = 0.3 um   Vsg 0.6 V at {I_CONV_TOP * 1e6:.0f} uA, ss_hot")
-print(f"  PMOS cascode W = {w_pmos:.2f} um  L = 0.13 um  own well")
-print(f"  Rc           {R_CASCODE / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_CASCODE, 1):.2f} um")
-print(f"  NMOS cascode W = {W_CONV:.2f} um  L = 0.13 um")
-print(f"  follower     W = 2.00 um  L = 0.13 um, bias W = {w_pmos / 10:.2f} um  L = 0.3 um  (Iconv/10)")
+print(f"  PMOS cascode W = {w_pmos:.2f} um  L = 0.3 um   own well")
+print(f"  Rc           {R_CASCODE / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_CASCODE, 1):.1f} um")
+print(f"  NMOS cascode W = {W_CONV:.2f} um  L = 0.13 um  gate on the stacked floor diode")
+print(f"  stacked diode W = 4.00 um  L = 0.5 um")
+print(f"  tail reference W = {w_tail:5.2f} um  L = 0.5 um, cascode at vcr")
 print("  Iconv over the window (table model, floor 10 uA)")
 for corner in CORNERS:
     low, high = iconv(corner, 0.3), iconv(corner, VDD[corner] - 0.3)

@@ -31,6 +31,15 @@ xmgk vcpb    kick  vss  vss  sg13_lv_nmos w=0.5u   l=0.5u       $ as xms1
 xmgn vcnb    vcnb  vss  vss  sg13_lv_nmos w=1u     l=2u         $ about 0.15 V more Vgs than xmk3
 xmgt vcnb    pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ core copy, 10 uA
 
+* gate holding
+* Each gate line is held to the rail its devices are referred to. Without
+* these the output current rose by about 1 % after a 40 mV, 1 ns supply step
+* and took tens of nanoseconds to return.
+xcpg pgate   vdd   cap_cmim w=25.8u l=25.8u                     $ 1 pF, PMOS gates to vdd
+xccp vcpb    vdd   cap_cmim w=25.8u l=25.8u                     $ 1 pF, PMOS cascode gates to vdd
+xcng ngate   vss   cap_cmim w=25.8u l=25.8u                     $ 1 pF, NMOS gates to vss
+xccn vcnb    vss   cap_cmim w=25.8u l=25.8u                     $ 1 pF, NMOS cascode gates to vss
+
 * outputs
 xmp3 p3d     pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA
 xmp4 p4d     pgate vdd  vdd  sg13_lv_pmos w=6.88u  l=1u   ng=2  $ unit copy, 10 uA

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * vco_bias.sp  replica loop setting the ring load gate
 * ----------------------------------------------------------------------
-.subckt vco_bias vtn vtp ib vpl vcn vdd vss
+.subckt vco_bias vctrl vtn vtp ib vpl vcn vdd vss
 
 * input mirror
 * The swing current is cascoded at vcn, because the drain of xmr follows
@@ -12,7 +12,10 @@ xmrk  vref  vcn   nr    vss sg13_lv_nmos w=8u    l=0.3u        $ wide, xmr keeps
 xmta  otail ib    vss   vss sg13_lv_nmos w=1u    l=4u          $ about 1.5 uA, keeps the loop slow
 
 * swing reference
+* Ccs keeps vref a fixed drop below vdd through a supply edge; without it
+* the drop grew by 19 mV during a 1 ns, 40 mV step at tt.
 xrs   vdd   vref  vss   rppd w=0.5u l=76.9u                    $ 40 kohm, 0.4 V below vdd at 10 uA
+xccs  vdd   vref  cap_cmim w=12.9u l=12.9u                     $ Ccs, 0.25 pF, ten times the node's load to vss
 
 * tail cascode gate
 * vcn is a diode at a quarter of Iconv, copied from the converter mirror,
@@ -30,20 +33,25 @@ xmrt  rtb   vtn   vss   vss sg13_lv_nmos w=5.37u l=0.5u  ng=2  $ unit ring tail,
 * amplifier
 xma1  pa    rep   otail vss sg13_lv_nmos w=4u    l=0.5u  ng=2  $ low vth at L = 0.5 um, input near vdd - 0.4 V
 xma2  pb    vref  otail vss sg13_lv_nmos w=4u    l=0.5u  ng=2  $ as xma1
-xma3  pa    pa    vdd   vdd sg13_lv_pmos w=1u    l=0.5u        $ mirror, under 1 uA
-xma4  pb    pb    vdd   vdd sg13_lv_pmos w=1u    l=0.5u        $ as xma3
-xma5  vpl   pa    vdd   vdd sg13_lv_pmos w=1u    l=0.5u        $ sources the rep-side current
-xma6  nb2   pb    vdd   vdd sg13_lv_pmos w=1u    l=0.5u        $ copies the vref-side current
-xma7  nb2   nb2   vss   vss sg13_lv_nmos w=1u    l=0.5u        $ mirror
-xma8  vpl   nb2   vss   vss sg13_lv_nmos w=1u    l=0.5u        $ sinks it, vpl swings near both rails
+xma3  pa    pa    vdd   vdd sg13_lv_pmos w=1u    l=2u          $ mirror, under 1 uA; L = 2 um halves the offset vdd puts on xma6 and xma8
+xma4  pb    pb    vdd   vdd sg13_lv_pmos w=1u    l=2u          $ as xma3
+xma5  vpl   pa    vdd   vdd sg13_lv_pmos w=1u    l=2u          $ sources the rep-side current
+xma6  nb2   pb    vdd   vdd sg13_lv_pmos w=1u    l=2u          $ copies the vref-side current
+xma7  nb2   nb2   vss   vss sg13_lv_nmos w=1u    l=2u          $ mirror
+xma8  vpl   nb2   vss   vss sg13_lv_nmos w=1u    l=2u          $ sinks it, vpl swings near both rails
 
 * fast path
-* A half copy of Iconv through Rf moves vff with the current as the load
-* gate must move, and Cff passes that step to vpl at once. The amplifier
-* only sets the DC level, so Cff is also its compensation.
-xmfn  vfc   vtn   vss   vss sg13_lv_nmos w=2.69u l=0.5u        $ one tail finger, Iconv/2
-xmfk  vff   vcn   vfc   vss sg13_lv_nmos w=5u    l=0.3u        $ half the tail cascode
-xrf   vdd   vff   vss   rppd w=1u    l=23.5u                   $ Rf, 6.1 kohm, matches the load gate slope
+* A half copy of the converter NMOS, driven by vctrl itself, moves vff
+* through Rf as the load gate must move, and Cff passes that step to vpl
+* at once. The amplifier only sets the DC level, so Cff is also its
+* compensation. A copy of vtn served here before, but vtn takes a 3 mV
+* bump from the converter mirror's drains on a 40 mV supply edge, which
+* moved the ring by over 1 %, so vtn is now held by Cvt and the fast path
+* does not pass through it.
+xmfc  vff   vctrl vfd   vss sg13_lv_nmos w=10u   l=0.3u  ng=2  $ half the converter NMOS
+xrfd  vfd   vss   vss   rppd w=1u    l=20.8u                   $ 2 R_deg, 5.4 kohm
+xrf   vdd   vff   vss   rppd w=1u    l=18.8u                   $ Rf, 4.9 kohm, matches the load gate slope
 xcf   vff   vpl   cap_cmim w=21.6u l=21.6u                     $ Cff, 0.7 pF, compensates the amplifier at ff_cold and 0.3 V
+xcvt  vtn   vss   cap_cmim w=36.5u l=36.5u                     $ Cvt, 2 pF, holds the tails through supply edges
 
 .ends vco_bias

@@ -21,7 +21,7 @@ xforce  vctrl_force vctrl test_en vdd vss                         force_switch
 * Converter and ring
 * ----------------------------------------------------------------------
 xv2i    vctrl ib_conv vtn vtp vcp vdd vss                v2i
-xringb  vtn vtp ib_ring vpl vcn vdd vss                  vco_bias
+xringb  vctrl vtn vtp ib_ring vpl vcn vdd vss            vco_bias
 xvco    vtn vcn vpl vbn en ckp ckn vdd vss               vco
 
 * ----------------------------------------------------------------------
