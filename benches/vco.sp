@@ -250,8 +250,8 @@ foreach s 0 1 2 3 4 5 6
   end
 
   * pulse: a line through the last 5 ns carries the integral path back to
-  * the pulse centre, and the share reached 0.5 ns after the pulse is the
-  * immediate part
+  * the pulse centre, and the share reached at the first crossing 0.5 ns
+  * or more after the pulse is the immediate part
   if $s = 6
     let tc   = td + 0.25e-9
     let fit  = (tran8.rc gt td + 5e-9) * (tran8.rc lt td + 10e-9)
@@ -261,7 +261,8 @@ foreach s 0 1 2 3 4 5 6
     let slope = mean(fit * (tran8.rc - tc - xm) * (phi - ym)) / mean(fit * (tran8.rc - tc - xm) ^ 2)
     let base = ym - slope * xm
     let line = base + slope * (tran8.rc - tc)
-    let early = (tran8.rc ge td + 1e-9) * (tran8.rc lt td + 1.5e-9)
+    let half = 0.5 / tran8.fref / 1e9
+    let early = (tran8.rc ge td + 1e-9) * (tran8.rc lt td + 1e-9 + half)
     let nearly = mean(early) * 30
     let rsum = mean(early * phi / line) * 30 / (nearly + 1e-9) * 100
     let short = 1 - phi / line

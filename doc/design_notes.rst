@@ -226,10 +226,34 @@ filter are listed below.
        referred to.
      - 1 pF from each gate line to its rail.
    * - The settled ring still moved 0.36 % per 30 mV (vco bench, tt).
-     - The ring bias amplifier's offset moved 1.1 mV per 30 mV, because
-       vdd moves the drains of xma6 and xma8 and of neither partner.
-     - L = 2 um for the amplifier mirrors, which halves it (0.29 % per
-       30 mV at tt). The rest is open.
+     - The ring bias amplifier's offset moved 1.1 mV per 30 mV (DC sweep),
+       because vdd moves the drains of xma6 and xma8 and of neither partner.
+     - Mirrors at L = 2 um halved the offset (0.29 % per 30 mV at tt), but
+       at W = 1 um their Vsg put the input pair in triode and the ring bias
+       loop had positive feedback at the window bottom, and at W = 4 um the
+       stab bench gave 35 degrees at tt. The mirrors are at L = 1 um and
+       W = 2 um (0.79 mV per 30 mV, 75 to 79 degrees); the rest is open.
+   * - The ring still ran 0.57 % fast in the first 2 ns after the step
+       (vco bench step_peak_pct, tt).
+     - vff lags vdd by Rf times its load to vss during the edge, and the
+       loads' Vsg grows by about 2 mV.
+     - The fast-path copy at 2.5 times the converter's current density
+       (W = 4 um), which cut the 10 ns phase from 36 to 31 ps at tt with the
+       2 um mirrors of the row above in place; the peak is open.
+   * - After the attempts above the supply-step budget is still missed: the
+       ring gains 42, 14, 36 and 41 ps in 10 ns (tt, ss_hot, ss_cold,
+       ff_cold) against 30 ps, and its fastest 2 ns stretch is 0.58, 0.42,
+       0.80 and 0.57 % against 0.4 % (vco bench). The best figures seen were
+       31 ps and 0.56 % at tt, with mirrors that broke the ring bias loop.
+     - The ring bias amplifier's offset still moves 0.8 mV per 30 mV, the
+       converter mirror's drains put a charge on vtn at the edge, and vff
+       lags vdd during the edge.
+     - Open, listed in signoff/pending (ring_supply).
+   * - The vco bench printed no figures at tt and ff_cold.
+     - The immediate share of the pulse was read in a fixed 0.5 ns window,
+       which holds no crossing when the ring runs below 1 GHz (0.96 GHz at
+       the tt lock estimate).
+     - The window is one half period of the undisturbed ring.
    * - The vctrl-driven fast path gave 125 % of the settled step at once
        (vco bench pulse_response_pct, tt and ss_hot).
      - Rf of 6.1 kohm was sized for the old half copy of Iconv.

@@ -104,11 +104,14 @@ print("ring bias")
 print(f"  swing resistor  {r_swing / 1e3:.0f} kohm  rppd w = 0.5 um  l = {rppd_length(r_swing, 0.5):.1f} um")
 print(f"  swing cascode   W = 8.00 um  L = 0.3 um  (gate vcn, xmr keeps 0.14 V at the window bottom)")
 print(f"  Ccs             {cmim_side(c_swing):.1f} x {cmim_side(c_swing):.1f} um  ({c_swing * 1e15:.0f} fF, vref to vdd)")
-print(f"  fast-path copy  W = {W_CONV / 2:.2f} um  L = {L_CONV} um  (half the converter, from vctrl)")
+# The copy runs at 2.5 times the converter's current density, which keeps
+# its drain load on vff small; Rf times that load sets how far vff lags vdd
+# on a supply edge.
+print(f"  fast-path copy  W = {W_CONV / 5:.2f} um  L = {L_CONV} um  (half the converter current, from vctrl)")
 print(f"  fast-path R_deg {2 * R_DEG / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(2 * R_DEG, 1):.1f} um")
 print(f"  Rf              {R_FF / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_FF, 1):.1f} um")
 print(f"  Cff             {cmim_side(c_ff):.1f} x {cmim_side(c_ff):.1f} um  ({c_ff * 1e15:.0f} fF)")
-print(f"  amplifier mirrors W = 1.00 um  L = 2 um  (vdd moves the drains of xma6 and xma8 only)")
+print(f"  amplifier mirrors W = 2.00 um  L = 1 um  (vdd moves the drains of xma6 and xma8 only)")
 print(f"  Cvt             {cmim_side(c_vtn):.1f} x {cmim_side(c_vtn):.1f} um  ({c_vtn * 1e15:.0f} fF, vtn to vss)")
 print(f"  vcn copy        W = {W_PMOS / 4:.2f} um  L = 0.3 um  (Iconv/4)")
 print(f"  vcn diode       W = 1.00 um  L = 2 um  (tail drain near 0.15 V at the lock point)")

@@ -33,22 +33,21 @@ xmrt  rtb   vtn   vss   vss sg13_lv_nmos w=5.37u l=0.5u  ng=2  $ unit ring tail,
 * amplifier
 xma1  pa    rep   otail vss sg13_lv_nmos w=4u    l=0.5u  ng=2  $ low vth at L = 0.5 um, input near vdd - 0.4 V
 xma2  pb    vref  otail vss sg13_lv_nmos w=4u    l=0.5u  ng=2  $ as xma1
-xma3  pa    pa    vdd   vdd sg13_lv_pmos w=1u    l=2u          $ mirror, under 1 uA; L = 2 um halves the offset vdd puts on xma6 and xma8
-xma4  pb    pb    vdd   vdd sg13_lv_pmos w=1u    l=2u          $ as xma3
-xma5  vpl   pa    vdd   vdd sg13_lv_pmos w=1u    l=2u          $ sources the rep-side current
-xma6  nb2   pb    vdd   vdd sg13_lv_pmos w=1u    l=2u          $ copies the vref-side current
-xma7  nb2   nb2   vss   vss sg13_lv_nmos w=1u    l=2u          $ mirror
-xma8  vpl   nb2   vss   vss sg13_lv_nmos w=1u    l=2u          $ sinks it, vpl swings near both rails
+xma3  pa    pa    vdd   vdd sg13_lv_pmos w=2u    l=1u          $ mirror, under 1 uA; L = 1 um, vdd moves only the drains of xma6 and xma8
+xma4  pb    pb    vdd   vdd sg13_lv_pmos w=2u    l=1u          $ as xma3
+xma5  vpl   pa    vdd   vdd sg13_lv_pmos w=2u    l=1u          $ sources the rep-side current
+xma6  nb2   pb    vdd   vdd sg13_lv_pmos w=2u    l=1u          $ copies the vref-side current
+xma7  nb2   nb2   vss   vss sg13_lv_nmos w=1u    l=1u          $ mirror
+xma8  vpl   nb2   vss   vss sg13_lv_nmos w=1u    l=1u          $ sinks it, vpl swings near both rails
 
 * fast path
-* A half copy of the converter NMOS, driven by vctrl itself, moves vff
+* A half copy of the converter current, driven by vctrl itself, moves vff
 * through Rf as the load gate must move, and Cff passes that step to vpl
 * at once. The amplifier only sets the DC level, so Cff is also its
-* compensation. A copy of vtn served here before, but vtn takes a 3 mV
-* bump from the converter mirror's drains on a 40 mV supply edge, which
-* moved the ring by over 1 %, so vtn is now held by Cvt and the fast path
-* does not pass through it.
-xmfc  vff   vctrl vfd   vss sg13_lv_nmos w=10u   l=0.3u  ng=2  $ half the converter NMOS
+* compensation. The copy is taken from vctrl rather than vtn, because vtn
+* takes charge from the converter mirror's drains on a supply edge; vtn is
+* held by Cvt instead.
+xmfc  vff   vctrl vfd   vss sg13_lv_nmos w=4u    l=0.3u        $ half the converter current, 2.5 times its density, small drain load on vff
 xrfd  vfd   vss   vss   rppd w=1u    l=20.8u                   $ 2 R_deg, 5.4 kohm
 xrf   vdd   vff   vss   rppd w=1u    l=18.8u                   $ Rf, 4.9 kohm, matches the load gate slope
 xcf   vff   vpl   cap_cmim w=21.6u l=21.6u                     $ Cff, 0.7 pF, compensates the amplifier at ff_cold and 0.3 V

@@ -49,6 +49,7 @@ xw_vbn   vbn   vss cparasitic c=30f
 xw_vtn   vtn   vss cparasitic c=15f
 xw_vtp   vtp   vss cparasitic c=10f
 xw_vpl   vpl   vss cparasitic c=15f
+xw_vcn   vcn   vss cparasitic c=15f
 xw_dinp  din_p vss cparasitic c=10f
 xw_dinn  din_n vss cparasitic c=10f
 

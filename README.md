@@ -134,7 +134,7 @@ at tt.
 | loop | command | trim through the test path, ring from rest, loop released at 30 ns, 460 UI of PRBS7 from a 0.2 % rate offset and half a UI from lock | lock_ui, lock_errors, retime_errors, jitter_pp_ps, power_mw; records d_pct, vctrl_lock_v, start_phase_ui, ip_up_ua, ip_down_ua, r1_ohm, kvco_ghz_per_v, free_offset_pct | 471 s |
 | ripple | command | near-locked start, 30 mVpp 50 MHz ripple with 1 ns edges through the bond wire, 250 UI | jitter_pp_ps; record die_ripple_mv | 266 s |
 | spo | command | near-locked start with fixed-seed mismatch (8 samples), sampling edge against the eye centre at the retiming flip-flop | offset_ui | 283 to 343 s a sample |
-| vco | deck | control node forced through the test path to 0.3 V and vdd - 0.3 V, ring from rest, 30 mV supply step, 20 mV control step | fmin_ghz, fmax_ghz; records supply_pct_per_30mv, tail_v, pulse_response_pct, pulse_lag_ps | 149 s |
+| vco | deck | control node forced through the test path to 0.3 V and vdd - 0.3 V, lock point estimated from those and a probe, ring from rest; at the lock point a supply 30 mV higher throughout, a 40 mV supply step with a 1 ns edge and a 0.5 ns control pulse, each against an undisturbed run | fmin_ghz, fmax_ghz; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv, step_phase_ps, step_peak_pct, tail_v, pulse_response_pct, pulse_lag_ps | 199 s |
 | pump | deck | vctrl swept over the window with up, down and neither asserted | records window_error_pct, leak_na, ip_ua, mismatch_pct, delay_ps | 74 s |
 | pd | deck | detector with its clock buffer, decision point by bisection, data edges 10 ps early and late | errors_10ps; records offset_ps, swing_v, clock_to_up_ps, clock_to_down_ps | 96 s |
 | stab | deck | loop gain of the MCML bias loop and of the ring bias loop over the control window | mcml_pm_deg, ring_pm_deg | 10 s |
