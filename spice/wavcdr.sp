@@ -21,8 +21,8 @@ xforce  vctrl_force vctrl test_en vdd vss                         force_switch
 * Converter and ring
 * ----------------------------------------------------------------------
 xv2i    vctrl ib_conv vtn vtp vcp vdd vss                v2i
-xringb  vtn vtp ib_ring vpl vdd vss                      vco_bias
-xvco    vtn vpl vbn en ckp ckn vdd vss                   vco
+xringb  vctrl vtn vtp ib_ring vpl vcn vdd vss            vco_bias
+xvco    vtn vcn vpl vbn en ckp ckn vdd vss               vco
 
 * ----------------------------------------------------------------------
 * Outputs
@@ -49,6 +49,7 @@ xw_vbn   vbn   vss cparasitic c=30f
 xw_vtn   vtn   vss cparasitic c=15f
 xw_vtp   vtp   vss cparasitic c=10f
 xw_vpl   vpl   vss cparasitic c=15f
+xw_vcn   vcn   vss cparasitic c=15f
 xw_dinp  din_p vss cparasitic c=10f
 xw_dinn  din_n vss cparasitic c=10f
 
