@@ -11,11 +11,12 @@ VDD = {"tt": 1.2, "ss_hot": 1.08, "ss_cold": 1.08, "ff_cold": 1.32}
 RPPD_SQUARE = 260.0
 CMIM_AREA = 1.5e-15
 
-K_PUMP = 8
+K_PUMP = 5
+W_DOWN = 64.0 / K_PUMP      # down source devices, 8 um at Iconv/8
 I_CONV = (40e-6, 120e-6)     # converter current over the window
 I_BIAS = 10e-6               # spare bias output ib
 W_UNIT = 20.0                # converter PMOS, ng = 4, L = 0.3 um
-W_UNIT_CASCODE = 20.0        # converter cascode, ng = 4, L = 0.13 um
+W_UNIT_CASCODE = 20.0        # converter cascode, ng = 4, L = 0.3 um
 
 I_AMPLIFIER = 15 * I_BIAS    # each of the four MCML amplifiers
 DOWN_DRAIN = 0.18            # down source drain, held by the cascode bias
@@ -42,7 +43,7 @@ w_copy_cascode = W_UNIT_CASCODE / K_PUMP
 print("converter copies")
 print(f"  Ip           Iconv/{K_PUMP}, {I_CONV[0] / K_PUMP * 1e6:.1f} to {I_CONV[1] / K_PUMP * 1e6:.1f} uA")
 print(f"  source       w = {w_copy:.2f} um  l = 0.3 um   (unit over {K_PUMP}, one finger)")
-print(f"  cascode      w = {w_copy_cascode:.2f} um  l = 0.13 um  (unit over {K_PUMP}, own well)")
+print(f"  cascode      w = {w_copy_cascode:.2f} um  l = 0.3 um  (unit over {K_PUMP}, own well)")
 
 # ----------------------------------------------------------------------
 # Down source
@@ -50,14 +51,14 @@ print(f"  cascode      w = {w_copy_cascode:.2f} um  l = 0.13 um  (unit over {K_P
 # The lower devices run in weak inversion so that they saturate at the
 # drain voltage the cascode leaves them.
 print("down source")
-print("  lower pair   w = 8.00 um  l = 0.5 um   ng = 2")
-print("  cascodes     w = 8.00 um  l = 0.3 um")
+print(f"  lower pair   w = {W_DOWN:.2f} um  l = 0.5 um   ng = 2")
+print(f"  cascodes     w = {W_DOWN:.2f} um  l = 0.3 um")
 print("  level diode  w = 4.00 um  l = 1.0 um")
 print("  gate voltage and cascode bias resistor over the corners")
 r_shift = DOWN_DRAIN / I_BIAS
 for corner in CORNERS:
     n = Table("nmos", corner)
-    gates = [vgs_at(n, 0.5, 0.15, i / K_PUMP / 8.0) for i in I_CONV]
+    gates = [vgs_at(n, 0.5, 0.15, i / K_PUMP / W_DOWN) for i in I_CONV]
     print(f"    {corner:8s} lower gate {gates[0]:.3f} to {gates[1]:.3f} V, drain {DOWN_DRAIN:.2f} V")
 print(f"  bias resistor {r_shift / 1e3:.0f} kohm  rppd w = 0.5 um  l = {rppd_length(r_shift, 0.5):.0f} um")
 print("  bias diode   w = 8.00 um  l = 0.3 um   (as the cascodes at ib)")

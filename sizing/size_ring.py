@@ -31,9 +31,9 @@ I_CONV_TOP = 120e-6        # Iconv near the window top, ss_hot
 C_TIMING = 15e-15          # timing capacitor per ring output
 
 R1 = 1.2e3
-K_PUMP = 12
-C2_WIRING = 50e-15         # converter gate, pump and switch drains on vctrl
-D_TARGET = (1.2, 1.7)      # proportional step window, %
+K_PUMP = 5
+C2_WIRING = 130e-15        # converter gate, pump switches and dummy buffer on vctrl
+D_TARGET = (2.0, 3.0)      # proportional step window, %
 UI = 1e-9
 
 
@@ -177,7 +177,7 @@ F_LOCK = 0.998
 # can slew against.
 c1 = 100e-12
 c1_units = 4
-c2 = 0.12e-12
+c2 = 0.03e-12
 print("loop filter")
 print(f"  R1           {R1 / 1e3:.1f} kohm  rppd w = 2 um  l = {rppd_length(R1, 2):.1f} um")
 print(f"  C1           {c1_units} x {cmim_side(c1 / c1_units):.0f} x {cmim_side(c1 / c1_units):.0f} um  ({c1 * 1e12:.0f} pF)")
@@ -195,6 +195,6 @@ for corner in CORNERS:
     d = kvco_rel * ip * r1 * 100
     integral = d * 0.5 * UI / (r1 * c1 * cap)
     r1c2 = r1 * (c2 * cap + C2_WIRING) / UI
-    flag = "" if D_TARGET[0] <= d <= D_TARGET[1] else "  outside 1.2 to 1.7 %"
+    flag = "" if D_TARGET[0] <= d <= D_TARGET[1] else f"  outside {D_TARGET[0]} to {D_TARGET[1]} %"
     print(f"  {corner:8s} {vlock:.3f}  {kvco_rel:.2f}/V  {i_lock * 1e6:5.1f} uA "
           f"{ip * 1e6:4.2f} uA  {d:.2f} %  d/{d / integral:.0f}     {r1c2:.2f} UI{flag}")

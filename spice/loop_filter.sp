@@ -8,6 +8,6 @@ xc1a mid  vss   cap_cmim w=129u l=129u            $ C1 quarter, C1 = 100 pF hold
 xc1b mid  vss   cap_cmim w=129u l=129u            $ C1 quarter
 xc1c mid  vss   cap_cmim w=129u l=129u            $ C1 quarter
 xc1d mid  vss   cap_cmim w=129u l=129u            $ C1 quarter
-xc2 vctrl vss   cap_cmim w=8.9u l=8.9u            $ C2, 0.12 pF, R1 x C2 with wiring under 0.25 UI
+xc2 vctrl vss   cap_cmim w=4.5u l=4.5u            $ C2, 0.03 pF; the converter, pump and wiring add about 0.13 pF
 
 .ends loop_filter
