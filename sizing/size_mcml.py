@@ -94,7 +94,6 @@ def main():
     # lower (clock) pair: gm/ID 10 at tt
     w_clock = rnd(I_UNIT / current_density(nmos["tt"], L_PAIR, 0.3, 10), 2.0)
     print("pair, sense        sg13_lv_nmos w=%.2fu l=%.2fu ng=2" % (w_pair, L_PAIR))
-    print("hold pair          sg13_lv_nmos w=%.2fu l=%.2fu ng=2  (gm/ID %.1f at ss_hot)" % (w_hold, L_PAIR, gm_id_hold))
     print("lower pair         sg13_lv_nmos w=%.2fu l=%.2fu ng=2" % (w_clock, L_PAIR))
     for c in CORNERS:
         gp, _ = gm_id_at(nmos[c], L_PAIR, 0.3, current[c] / w_pair)
@@ -102,6 +101,17 @@ def main():
         swing = SUPPLY[c] / 4
         print("  %-8s pair gm/ID %4.1f  hold gm/ID %4.1f  regeneration gain %.2f"
               % (c, gp, gh, gh * swing / 2))
+
+    # latch: 1.5 unit currents into R_L/1.5, every device widened by the
+    # same factor, so the swing stays vdd/4 and the first flip-flop's
+    # master resolves in time at ss_hot
+    latch = 1.5
+    print("latch load R_L/1.5 rppd w=%.2fu l=%.2fu" % (latch * w_load, l_load))
+    print("latch sense pair   sg13_lv_nmos w=%.2fu l=%.2fu ng=2" % (latch * w_pair, L_PAIR))
+    print("latch hold pair    sg13_lv_nmos w=%.2fu l=%.2fu ng=2  (gm/ID %.1f at ss_hot)"
+          % (latch * w_hold, L_PAIR, gm_id_hold))
+    print("latch clock pair   sg13_lv_nmos w=%.2fu l=%.2fu ng=2" % (latch * w_clock, L_PAIR))
+    print("latch tail         sg13_lv_nmos w=%.2fu l=%.2fu ng=2" % (latch * w_tail, L_TAIL))
 
     # symmetric gates: the exclusive-or at two unit currents into R_L/2,
     # for the wiring that its output carries to both AND gates, and the
