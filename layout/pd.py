@@ -41,6 +41,11 @@ PORTS = ["dp", "dn", "ckp", "ckn", "upp", "upn", "dnp", "dnn",
          "rdp", "rdn", "vbn", "vdd", "vss"]
 PROBED = ["x", "xn"]
 CENTRED = ["c", "cbar", "d", "dbar"]
+# The first flip-flop's master decides the detector's phase, so its
+# outputs take the top of the channel between quiet nets: each half then
+# sees the same neighbours, and no clock kick shifts the decision
+# towards one data polarity.
+STACK = ["vss", "xff1.m", "vdd", "xff1.mn", "vbn"]
 SCHEMATICS = ["pd", "mcml_dff", "mcml_latch", "mcml_xor", "mcml_and", "mcml_buf"]
 
 
@@ -93,6 +98,27 @@ def flatten(cells, cell, prefix, netmap, devices):
         elif model != "cparasitic":
             devices[path] = (model, nets, params)
     return devices
+
+
+def differential_pairs(cells, cell, prefix, netmap):
+    """Nets joined by a cell's signal ports, taken two by two in order."""
+    ports, instances = cells[cell]
+    signals = ports[:ports.index("vbn")] if "vbn" in ports else []
+    pairs = {}
+    for first, second in zip(signals[::2], signals[1::2]):
+        pair = (netmap[first], netmap[second])
+        if not set(pair) & {"vdd", "vss"}:
+            pairs.setdefault(frozenset(pair), pair)
+    for words in instances:
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        if model in cells:
+            nets = [netmap.get(node, prefix + node) for node in nodes]
+            inner = differential_pairs(cells, model, prefix + words[0] + ".",
+                                       dict(zip(cells[model][0], nets)))
+            for key, pair in inner.items():
+                pairs.setdefault(key, pair)
+    return pairs
 
 
 def microns(text):
@@ -160,7 +186,7 @@ class Part:
         self.top = 0.0
 
 
-def mos_part(kit, w, l, ng, strips, gate, dummy=False):
+def mos_part(kit, w, l, ng, strips, gate, dummy=False, gate_left=False):
     """strips: one net per source or drain strip, left to right."""
     cell, shapes = kit.device("nmos", w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
     part = Part()
@@ -172,12 +198,19 @@ def mos_part(kit, w, l, ng, strips, gate, dummy=False):
     assert len(centres) == len(strips)
     height = active[3]
     pitch = centres[1] - centres[0]
-    gate_x = centres[-1] + max(pitch, PIN_PITCH)
-    part.right = gate_x + 0.15
     part.top = height
+    if gate_left:
+        gate_x = centres[0] - max(pitch, PIN_PITCH)
+        part.left = gate_x - 0.15
+        part.right = centres[-1] + 0.15
+        bar = (gate_x - 0.15, fingers[-1][2])
+    else:
+        gate_x = centres[-1] + max(pitch, PIN_PITCH)
+        part.right = gate_x + 0.15
+        bar = (fingers[0][0], gate_x + 0.15)
 
     # gate bar and contact
-    part.shapes.append((GATPOLY, fingers[0][0], BAR[0], gate_x + 0.15, BAR[1]))
+    part.shapes.append((GATPOLY, bar[0], BAR[0], bar[1], BAR[1]))
     part.shapes.append((CONT, gate_x - CUT / 2, GATE_Y - CUT / 2, gate_x + CUT / 2, GATE_Y + CUT / 2))
     part.shapes.append((METAL[1], gate_x - 0.13, BAR[0], gate_x + 0.13, BAR[1]))
     if dummy:
@@ -234,7 +267,7 @@ def split_pair(kit, devices, first, second):
     return parts
 
 
-def whole(kit, devices, path):
+def whole(kit, devices, path, gate_left=False):
     model, nets, params = devices[path]
     w, l = microns(params["w"]), microns(params["l"])
     if model == "rppd":
@@ -242,7 +275,7 @@ def whole(kit, devices, path):
     drain, gate, source, _ = nets
     ng = int(params.get("ng", 1))
     strips = [source, drain, source] if ng == 2 else [source, drain]
-    return [mos_part(kit, w, l, ng, strips, gate)]
+    return [mos_part(kit, w, l, ng, strips, gate, gate_left=gate_left)]
 
 
 def cell_parts(kit, devices, prefix):
@@ -258,8 +291,11 @@ def latch_parts(kit, devices, prefix):
     for name in ("xrp", "xrn"):
         parts += whole(kit, devices, f"{prefix}.{name}")
     parts += split_pair(kit, devices, f"{prefix}.xms1", f"{prefix}.xms2")
-    for name in ("xmh1", "xmh2"):
-        parts += whole(kit, devices, f"{prefix}.{name}")
+
+    # hold pair drawn as mirror images, so that q and qn each have a hold
+    # strip on one side only
+    parts += whole(kit, devices, f"{prefix}.xmh1", gate_left=True)
+    parts += whole(kit, devices, f"{prefix}.xmh2")
     parts += split_pair(kit, devices, f"{prefix}.xmc1", f"{prefix}.xmc2")
     parts += whole(kit, devices, f"{prefix}.xmt")
     return parts
@@ -284,27 +320,28 @@ def place(parts, start):
 # ----------------------------------------------------------------------
 # Channel routing
 # ----------------------------------------------------------------------
-def complements(net):
-    """Names that the other half of a differential net may carry."""
-    names = {net + "n", net + "bar"}
-    if net.endswith("n"):
-        names |= {net[:-1], net[:-1] + "p"}
-    if net.endswith("bar"):
-        names.add(net[:-3])
-    if net.endswith("p"):
-        names.add(net[:-1] + "n")
-    return names
-
-
-def assign_tracks(spans, wishes, count):
+def assign_tracks(spans, wishes, pairs, stack, count):
     """Each net, longest first, takes the free track nearest its wish.
 
     A wish is 0 for a net whose pins are all in the upper row and 1 for
     one whose pins are all in the lower row; the shared clock and data
     nets wish for the middle so that both flip-flops see equal drops.
+    The nets of stack take the first tracks in their order. Both halves
+    of a differential pair get the span of the two together.
     """
+    partner = {}
+    for first, second in pairs:
+        if first in spans and second in spans:
+            low = min(spans[first][0], spans[second][0])
+            high = max(spans[first][1], spans[second][1])
+            spans[first] = spans[second] = (low, high)
+            partner[first], partner[second] = second, first
+
     tracks = [[] for _ in range(count)]
-    order = sorted(spans, key=lambda net: spans[net][0] - spans[net][1])
+    for index, net in enumerate(stack):
+        tracks[index].append((net, *spans[net]))
+    order = sorted((net for net in spans if net not in stack),
+                   key=lambda net: spans[net][0] - spans[net][1])
     for net in order:
         low, high = spans[net]
         free = [index for index, track in enumerate(tracks)
@@ -316,11 +353,11 @@ def assign_tracks(spans, wishes, count):
         target = wishes[net] * (len(tracks) - 1)
 
         def cost(index):
-            # keep a net off the tracks beside its complement, whose
+            # keep a net off the tracks beside its partner, whose
             # coupling counts twice when the two swing apart
             beside = [other for near in (index - 1, index + 1) if 0 <= near < len(tracks)
                       for other, _, _ in tracks[near]]
-            return abs(index - target) + (3 if complements(net) & set(beside) else 0)
+            return abs(index - target) + (3 if partner.get(net) in beside else 0)
 
         best = min(free, key=cost)
         tracks[best].append((net, low, high))
@@ -331,14 +368,16 @@ def build(out):
     kit = Kit()
     cells = read_subcircuits()
     devices = flatten(cells, "pd", "", {port: port for port in cells["pd"][0]}, {})
+    pairs = list(differential_pairs(cells, "pd", "", {port: port for port in cells["pd"][0]}).values())
 
     # rows
-    # The clock buffers sit between master and slave of the upper flip-flop
-    # and the replica latch between those of the lower one, so the clock
-    # stays within the middle of the block. Each slave faces the gates that
-    # its output drives: the exclusive-or, up gate and up buffer above, the
-    # retimed data buffer, replica exclusive-or, down gate and down buffer
-    # below, so that s1, s2, x, clkg and the gate outputs stay short.
+    # The clock buffers lead the upper row and the replica latch the lower
+    # one, so that each master sits beside its slave and the regenerating
+    # nets m and mn stay short; the data buffer sits just ahead of the upper
+    # master. Each slave faces the gates that its output drives: the
+    # exclusive-or, up gate and up buffer above, the retimed data buffer,
+    # replica exclusive-or, down gate and down buffer below, so that s1,
+    # s2, x, clkg and the gate outputs stay short.
     data = cell_parts(kit, devices, "xbd")
     clock = []
     for prefix in ("xbc1", "xbc2", "xbc3"):
@@ -350,21 +389,22 @@ def build(out):
         gates["upper"] += cell_parts(kit, devices, prefix)
     for prefix in ("xbr", "xrx", "xdown", "xbdn"):
         gates["lower"] += cell_parts(kit, devices, prefix)
-    master = {flop: latch_parts(kit, devices, f"{flop}.xmaster") for flop in ("xff1", "xff2")}
+    master = {flop: latch_parts(kit, devices, f"{flop}.xmaster")[::-1] for flop in ("xff1", "xff2")}
     slave = {flop: latch_parts(kit, devices, f"{flop}.xslave")[::-1] for flop in ("xff1", "xff2")}
 
-    head, start = place(data, 0.0)
+    middle, upper_end = place(clock, 0.0)
+    head, upper_end = place(data, upper_end)
+    lower_middle, lower_end = place(replica, 0.0)
+    start = max(upper_end, lower_end)
     upper_master, upper_end = place(master["xff1"], start)
     lower_master, lower_end = place(master["xff2"], start)
-    middle, upper_end = place(clock, upper_end)
-    lower_middle, lower_end = place(replica, lower_end)
     start = max(upper_end, lower_end)
     upper_slave, upper_end = place(slave["xff1"], start)
     lower_slave, lower_end = place(slave["xff2"], start)
     upper_tail, upper_end = place(gates["upper"], upper_end)
     lower_tail, lower_end = place(gates["lower"], lower_end)
-    rows = {"upper": head + upper_master + middle + upper_slave + upper_tail,
-            "lower": lower_master + lower_middle + lower_slave + lower_tail}
+    rows = {"upper": middle + head + upper_master + upper_slave + upper_tail,
+            "lower": lower_middle + lower_master + lower_slave + lower_tail}
 
     top = gdstk.Cell("pd")
     heights = {name: max(part.top for part, _ in row) for name, row in rows.items()}
@@ -404,7 +444,7 @@ def build(out):
         wishes[net] = 0.5
     edges = sorted([(low, 1) for low, _ in spans.values()] + [(high + 0.6, -1) for _, high in spans.values()])
     density = max(sum(step for _, step in edges[:index + 1]) for index in range(len(edges)))
-    tracks = assign_tracks(spans, wishes, density + 2)
+    tracks = assign_tracks(spans, wishes, pairs, STACK, density + 2)
     channel = len(tracks) * TRACK + 2 * 1.1 - TRACK
     upper_y = snap(channel)
     lower_y = 0.0
@@ -416,6 +456,10 @@ def build(out):
             rect(top, METAL[3], low - 0.145, y - WIRE / 2, high + 0.145, y + WIRE / 2)
 
     # devices, rails and verticals
+    partner = {}
+    for first, second in pairs:
+        if first in track_y and second in track_y:
+            partner[first], partner[second] = second, first
     origin = {"upper": upper_y, "lower": lower_y}
     sign = {"upper": 1, "lower": -1}
     rails = {}
@@ -451,18 +495,24 @@ def build(out):
             top.add(gdstk.Reference(tap, (tap_x, snap(tap_y))))
 
         # verticals, one per pin, via only on its own track
+        # A differential half runs on as far as its partner's track, so
+        # that both halves carry the same vertical wire beside the same
+        # neighbours.
         for x, y, net in pins[name]:
             py, ty = ry(y), track_y[net]
+            end = ty
+            if net in partner:
+                end = (min if s > 0 else max)(ty, track_y[partner[net]])
             if s > 0:
                 square(top, VIA[1], x, py, VIA_SIZE)
-                rect(top, METAL[2], x - WIRE / 2, ty - 0.145, x + WIRE / 2, py + 0.145)
+                rect(top, METAL[2], x - WIRE / 2, end - 0.145, x + WIRE / 2, py + 0.145)
                 square(top, VIA[2], x, ty, VIA_SIZE)
             else:
                 for level in (1, 2, 3):
                     square(top, VIA[level], x, py, VIA_SIZE)
                 for level in (2, 3):
                     rect(top, METAL[level], x - WIRE / 2, py - 0.38, x + WIRE / 2, py + 0.38)
-                rect(top, METAL[4], x - WIRE / 2, py - 0.145, x + WIRE / 2, ty + 0.145)
+                rect(top, METAL[4], x - WIRE / 2, py - 0.145, x + WIRE / 2, end + 0.145)
                 square(top, VIA[3], x, ty, VIA_SIZE)
 
     # side straps: ground on Metal1, supply on Metal2
