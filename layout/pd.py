@@ -46,6 +46,16 @@ CENTRED = ["c", "cbar", "d", "dbar"]
 # sees the same neighbours, and no clock kick shifts the decision
 # towards one data polarity.
 STACK = ["vss", "xff1.m", "vdd", "xff1.mn", "vbn"]
+# A clock track beside only one data half kicks it at every sampling edge
+# and moves the decision one way for rising and the other way for
+# falling data, so the data halves keep off the tracks of the clocks and
+# of the latch and buffer nodes that swing with them.
+CLOCKS = {"ckp", "ckn", "c", "cbar", "vck", "cl", "cln", "clkg", "clkgn"}
+QUIET = {"d", "dbar"}
+
+
+def swings_with_clock(net):
+    return net in CLOCKS or net.endswith((".sense", ".hold", ".tail"))
 SCHEMATICS = ["pd", "mcml_dff", "mcml_latch", "mcml_xor", "mcml_and", "mcml_buf"]
 
 
@@ -356,12 +366,34 @@ def assign_tracks(spans, wishes, pairs, stack, count):
             # keep a net off the tracks beside its partner, whose
             # coupling counts twice when the two swing apart
             beside = [other for near in (index - 1, index + 1) if 0 <= near < len(tracks)
-                      for other, _, _ in tracks[near]]
-            return abs(index - target) + (3 if partner.get(net) in beside else 0)
+                      for other, other_low, other_high in tracks[near]
+                      if other_low < high and low < other_high]
+            # the nearest wire each way, which may lie past empty tracks
+            facing = []
+            for step in (-1, 1):
+                for near in (index + step, index + 2 * step, index + 3 * step):
+                    found = [other for other, other_low, other_high in
+                             (tracks[near] if 0 <= near < len(tracks) else [])
+                             if other_low < high and low < other_high]
+                    if found:
+                        facing += found
+                        break
+            kicked = (net in QUIET and any(map(swings_with_clock, facing))
+                      or swings_with_clock(net) and QUIET & set(facing))
+            return abs(index - target) + (3 if partner.get(net) in beside else 0) + (10 if kicked else 0)
 
         best = min(free, key=cost)
+        if cost(best) >= 10:
+            # a new track at the far side rather than a clock beside data
+            tracks.append([])
+            best = len(tracks) - 1 if wishes[net] >= 0.5 else 0
+            if best == 0:
+                tracks.insert(0, tracks.pop())
         tracks[best].append((net, low, high))
-    return [track for track in tracks if track]
+
+    # empty tracks inside the channel stay, as they part data from clocks
+    used = [index for index, track in enumerate(tracks) if track]
+    return tracks[used[0]:used[-1] + 1]
 
 
 def build(out):
@@ -380,7 +412,7 @@ def build(out):
     # s2, x, clkg and the gate outputs stay short.
     data = cell_parts(kit, devices, "xbd")
     clock = []
-    for prefix in ("xbc1", "xbc2", "xbc3"):
+    for prefix in sorted({path.split(".")[0] for path in devices if path.startswith("xbc")}):
         clock += cell_parts(kit, devices, prefix)
     clock += whole(kit, devices, "xrs")
     replica = cell_parts(kit, devices, "xrl")
@@ -444,7 +476,7 @@ def build(out):
         wishes[net] = 0.5
     edges = sorted([(low, 1) for low, _ in spans.values()] + [(high + 0.6, -1) for _, high in spans.values()])
     density = max(sum(step for _, step in edges[:index + 1]) for index in range(len(edges)))
-    tracks = assign_tracks(spans, wishes, pairs, STACK, density + 2)
+    tracks = assign_tracks(spans, wishes, pairs, STACK, density + 3)
     channel = len(tracks) * TRACK + 2 * 1.1 - TRACK
     upper_y = snap(channel)
     lower_y = 0.0

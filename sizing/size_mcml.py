@@ -130,8 +130,9 @@ def main():
     # ------------------------------------------------------------------
     # N unit buffers share a load return of R_L / (3 N), which lowers the
     # clock by vdd/12 for the lower pairs of the flip-flops; vdd/8 left
-    # the latch tails under 0.25 V at ss_cold
-    buffers = 3
+    # the latch tails under 0.25 V at ss_cold. Three buffers were too slow
+    # for the latches' clock pairs at 1.5 unit currents, so there are five.
+    buffers = 5
     w_shift = w_load * 3 * buffers
     print("clock buffer       %d unit buffers, shift rppd w=%.2fu l=%.2fu" % (buffers, w_shift, l_load))
     for c in CORNERS:

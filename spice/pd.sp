@@ -7,15 +7,19 @@
 xbd    dp   dn   d    dbar vbn vdd vss mcml_buf
 
 * clock buffer
-* Three unit buffers in parallel drive the four clock pairs and the
-* replica latch. Their loads return through xrs, which lowers the clock
-* by vdd/12 so that the lower pairs of the flip-flops switch nearer
-* saturation and the off device stays below threshold while its latch
-* holds. A larger shift costs the tails their 0.25 V at ss_cold.
-xrs    vdd  vck  vss  rppd w=9u l=5.5u                  $ R_L/9 carrying three tails, vdd/12 shift
+* Five unit buffers in parallel drive the four clock pairs and the
+* replica latch; with the latches at 1.5 unit currents three took 196 ps
+* from 10 to 90 % of the clock swing at ss_hot, five take 147 ps. Their
+* loads return through xrs, which lowers the clock by vdd/12 so that the
+* lower pairs of the flip-flops switch nearer saturation and the off
+* device stays below threshold while its latch holds. A larger shift
+* costs the tails their 0.25 V at ss_cold.
+xrs    vdd  vck  vss  rppd w=15u l=5.5u                 $ R_L/15 carrying five tails, vdd/12 shift
 xbc1   ckp  ckn  c    cbar vbn vck vss mcml_buf
 xbc2   ckp  ckn  c    cbar vbn vck vss mcml_buf
 xbc3   ckp  ckn  c    cbar vbn vck vss mcml_buf
+xbc4   ckp  ckn  c    cbar vbn vck vss mcml_buf
+xbc5   ckp  ckn  c    cbar vbn vck vss mcml_buf
 
 * samplers
 xff1   d    dbar c    cbar s1   s1n  vbn vdd vss mcml_dff
