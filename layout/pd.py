@@ -52,10 +52,6 @@ STACK = ["vss", "xff1.m", "vdd", "xff1.mn", "vbn"]
 # of the latch and buffer nodes that swing with them.
 CLOCKS = {"ckp", "ckn", "c", "cbar", "vck", "cl", "cln", "clkg", "clkgn"}
 QUIET = {"d", "dbar"}
-
-
-def swings_with_clock(net):
-    return net in CLOCKS or net.endswith((".sense", ".hold", ".tail"))
 SCHEMATICS = ["pd", "mcml_dff", "mcml_latch", "mcml_xor", "mcml_and", "mcml_buf"]
 
 
@@ -330,14 +326,18 @@ def place(parts, start):
 # ----------------------------------------------------------------------
 # Channel routing
 # ----------------------------------------------------------------------
+def swings_with_clock(net):
+    return net in CLOCKS or net.endswith((".sense", ".hold", ".tail"))
+
+
 def assign_tracks(spans, wishes, pairs, stack, count):
     """Each net, longest first, takes the free track nearest its wish.
 
     A wish is 0 for a net whose pins are all in the upper row and 1 for
     one whose pins are all in the lower row; the shared clock and data
     nets wish for the middle so that both flip-flops see equal drops.
-    The nets of stack take the first tracks in their order. Both halves
-    of a differential pair get the span of the two together.
+    The nets of stack are laid first, one below the other from the top.
+    Both halves of a differential pair get the span of the two together.
     """
     partner = {}
     for first, second in pairs:
@@ -380,15 +380,19 @@ def assign_tracks(spans, wishes, pairs, stack, count):
                         break
             kicked = (net in QUIET and any(map(swings_with_clock, facing))
                       or swings_with_clock(net) and QUIET & set(facing))
-            return abs(index - target) + (3 if partner.get(net) in beside else 0) + (10 if kicked else 0)
+            penalty = (3 if partner.get(net) in beside else 0) + (10 if kicked else 0)
+            return abs(index - target) + penalty
 
         best = min(free, key=cost)
         if cost(best) >= 10:
-            # a new track at the far side rather than a clock beside data
-            tracks.append([])
-            best = len(tracks) - 1 if wishes[net] >= 0.5 else 0
-            if best == 0:
-                tracks.insert(0, tracks.pop())
+            # a new track on the side of the net's row rather than a clock
+            # beside data
+            if wishes[net] < 0.5:
+                tracks.insert(0, [])
+                best = 0
+            else:
+                tracks.append([])
+                best = len(tracks) - 1
         tracks[best].append((net, low, high))
 
     # empty tracks inside the channel stay, as they part data from clocks
