@@ -96,6 +96,20 @@ The failures met in the MCML family and its replica bias are listed below.
      - It separated the compensation capacitor from the amplifier.
      - The stab bench injects at the amplifier input instead, which agrees
        with a true LC break there (89.4 against 89.2 degrees at tt).
+   * - With the latches at 1.5 unit currents and the first master's wiring
+       balanced (section 6), no transition 10 ps late gave a pulse on the
+       extracted detector at ss_hot: errors_10ps = 4 (pd bench).
+     - The first flip-flop's master hardly regenerated after the sampling
+       edge: 10 ps after the decision point its outputs stayed within 30 mV
+       of balance for 300 ps, and its slave closed on an undecided bit. The
+       three unit clock buffers drove clock pairs now 1.5 times as wide, and
+       the clock took 196 ps from 10 to 90 % of its swing. Hold pairs twice
+       as wide (42 um) made the master slower still: the bisection ran to
+       its -80 ps end without an up pulse.
+     - Five unit clock buffers, with the shift resistor at R_L/15, for
+       0.4 mA more at tt; the clock now takes 147 ps. With the data tracks
+       also kept off the clock tracks (section 6), errors_10ps = 0 at
+       ss_hot.
 
 2. Bias reference, buffers and quarter-rate interface
 =====================================================
@@ -405,3 +419,36 @@ while drawing and extracting it are listed below.
        then simulates the extracted pd with the others' schematics.
      - None in the project; the row stands in ``signoff/pending`` with a
        tool reason.
+   * - With the latches at 1.5 unit currents the extracted detector gave
+       errors_10ps = 2 at ss_hot: data 10 ps late gave a 215 ps down pulse
+       on rising transitions and none on falling ones (pd bench).
+     - The first master's outputs were unbalanced, xff1_m 25.3 fF against
+       xff1_mn 21.2 fF. m ran beside the tracks of its latch's hold node
+       (4.8 against 3.1 fF) and of the port ckn (2.0 fF against none). Both
+       swing at the sampling edge and kick one half only, which moves the
+       decision one way for rising data and the other way for falling
+       data. The script also paired net names loosely (dn with d).
+     - Pairs now come from the cells' ports taken two by two, and both
+       halves get the span of the two. Adjacent tracks for each pair put
+       8.9 fF between m and mn and left 22.5 against 27.4 fF; hold pairs
+       split in common centroid added 4 fF to each half; both were dropped.
+       Kept: vss, m, vdd, mn and vbn stacked at the top of the channel
+       (28.9 against 31.4 fF, and errors_10ps = 4 with no polarity left,
+       section 1), each master beside its slave with the clock buffers and
+       replica latch at the head of the rows (18.2 against 20.8 fF), the
+       hold pair drawn as mirror images, and each half's verticals run on
+       to its partner's track: 21.3 against 21.3 fF, 3.0 fF from each to
+       the hold node and none to ckn.
+   * - With five clock buffers (section 1) errors_10ps = 2 again at
+       ss_hot: late rising transitions gave a 295 ps down pulse, late
+       falling ones none.
+     - With the masters beside their slaves, d ran beside cbar (3.2 fF)
+       and dbar between c and cbar (3.2 fF to each), so each sampling edge
+       kicked d alone. A first penalty for clock tracks beside data put
+       dbar two tracks from cbar across an empty track, which the script
+       then removed.
+     - The data halves keep off any track whose nearest wire, up to three
+       tracks away, is a clock or a latch's sense, hold or tail node; a
+       new track opens where no such place is free, and empty tracks inside
+       the channel stay (23 tracks). d takes 0.75 fF from c and 0.23 fF
+       from cbar, dbar the reverse, and errors_10ps = 0 at ss_hot.
