@@ -451,4 +451,7 @@ while drawing and extracting it are listed below.
        tracks away, is a clock or a latch's sense, hold or tail node; a
        new track opens where no such place is free, and empty tracks inside
        the channel stay (23 tracks). d takes 0.75 fF from c and 0.23 fF
-       from cbar, dbar the reverse, and errors_10ps = 0 at ss_hot.
+       from cbar, dbar the reverse. errors_10ps = 0 at tt, ss_hot, ss_cold
+       and ff_cold; clock to up is 383, 459, 411 and 331 ps. The block
+       grows from 8121 to 9933 um2, with an empty stretch in the lower row
+       under the clock buffers.
