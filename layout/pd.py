@@ -419,7 +419,7 @@ def build(out):
     for prefix in sorted({path.split(".")[0] for path in devices if path.startswith("xbc")}):
         clock += cell_parts(kit, devices, prefix)
     clock += whole(kit, devices, "xrs")
-    replica = cell_parts(kit, devices, "xrl")
+    replica = cell_parts(kit, devices, "xrl") + cell_parts(kit, devices, "xrb1") + cell_parts(kit, devices, "xrb2")
     gates = {"upper": [], "lower": []}
     for prefix in ("xxor", "xup", "xbu"):
         gates["upper"] += cell_parts(kit, devices, prefix)
@@ -463,9 +463,13 @@ def build(out):
         for x, _, net in pins[name]:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
+    # A supply in the stack shields the nets beside it, so its track runs at
+    # least as far as theirs even where it has no pin of its own.
+    shielded = max(spans[net][1] for net in STACK if net in spans and net not in ("vss", "vdd"))
     for net in ("vss", "vdd"):
-        if net in spans:
-            spans[net] = (left - 2 * STRAP - 2 * RAIL_GAP, spans[net][1])
+        if net in spans or net in STACK:
+            end = max(spans.get(net, (0.0, 0.0))[1], shielded if net in STACK else 0.0)
+            spans[net] = (left - 2 * STRAP - 2 * RAIL_GAP, end)
     for net in spans:
         low, high = spans[net]
         if high - low < 0.8:

@@ -17,7 +17,10 @@ xmep enb  en   vdd vdd sg13_lv_pmos w=1u   l=0.13u              $ enable inverte
 xmh  r4p  enb  vss vss sg13_lv_nmos w=1u   l=0.13u              $ overpowers one load, off leakage negligible
 
 * output buffer
-xbuf r4p  r4n  outp outn vbn vdd vss mcml_buf                    $ unit MCML buffer, drives three MCML inputs
+xbuf r4p  r4n  bufp bufn vbn vdd vss mcml_buf                    $ unit MCML buffer, light load on the ring
+xbuf2 bufp bufn outp outn vbn vdd vss vco_buf                    $ restores the full swing for the clock users
+xw9  bufp vss cparasitic c=2f
+xw10 bufn vss cparasitic c=2f
 
 * wiring
 xw1 r1p vss cparasitic c=3f
