@@ -201,8 +201,8 @@ def note(text):
 # no run waits for C1 to charge through the force switch.
 EN_RISE = 3e-9
 RELEASE = 30e-9
-DATA_START = 0.9e-9        # first data transition centre: half a UI from the tt lock phase
-SWEEP_STOP = 24e-9
+DATA_START = 0.55e-9       # first data transition centre: half a UI from the tt lock phase
+SWEEP_STOP = RELEASE         # the ring bias is still settling earlier, so sweep and check end alike
 CHECK_WINDOW = 12e-9
 FORCE_IMPEDANCE = 100
 
@@ -360,7 +360,7 @@ def cpu_seconds():
 # and the delay from the sampling edge to half of the ring's response.
 PULSE_EDGE_AFTER = 3e-9
 PULSE_SETTLE = (3e-9, 11e-9)
-PULSE_STOP_AFTER = 12e-9
+PULSE_STOP_AFTER = 13.5e-9
 PULSE_BIT = 20
 RING_STAGES = ("r1", "r2", "r3", "r4")
 

@@ -438,6 +438,66 @@ The failures met in the whole-loop benches are listed below.
        settled.
      - That case is its own exception, and the bench then reports the whole
        run as acquisition, so the rows fail with figures.
+   * - At ss_hot and ss_cold the recovered-clock phase drifted about 1 ps
+       per UI for the whole run, yet the lock row read 195 and 228 UI.
+     - A band of 0.15 UI around the final mean phase accepts a slow
+       frequency offset: a synthetic clock 0.1 % off the rate passed.
+     - A straight-line fit of the phase over the last 150 UI that moves by
+       more than 0.07 UI fails the lock; tests/test_clock.py holds the
+       drifting, settling and dithering cases.
+   * - The phase-step measurement of the proportional step stopped with
+       "pairing is lost" at tt.
+     - The ring's start from rest gives crossings a few femtoseconds
+       apart, and the pairing check used the smallest crossing interval.
+     - Crossings are taken from 5 ns before release, and the check uses the
+       median interval.
+   * - In the first single-pulse runs at tt (loop bench), the down pulse
+       moved the ring by a third of the up pulse's step (0.48 against
+       1.44 %).
+     - The old pump's follower drive passed only part of a real pulse in
+       the down direction.
+     - The new pump (section 4); the loop bench now prints the step and the
+       charge of one real up and one real down pulse at every corner.
+   * - The first decision-point run of the spo bench swept the data 44 to
+       370 ps after the clock instead of -45 to +45 ps.
+     - With the loop held open the ring ran 0.4 % faster than in the
+       check run, because the old pump's down switch still pulled on vctrl
+       in test mode with PRBS data, and the run's own data had no
+       transitions before the sweep.
+     - A first run places one transition near each clock edge and measures
+       where it arrives; the second run steps them by 3 ps from there.
+   * - After the supply-rejecting ring bias was merged, the trim's first
+       check missed the target by about 1 % at ss_hot and ss_cold, and
+       three checks were only just enough.
+     - The bias lines, now held by picofarad capacitors, are still
+       settling at 24 ns, where the sweep ended, and at 30 ns, where the
+       checks end.
+     - The sweep runs to release as the checks do. The ring still drifts
+       by about 0.25 % over the first 70 ns after release at ss_hot, which
+       the loop corrects.
+   * - With the faster drawn detector and the new pump the loop at ss_hot
+       never locked: vctrl stayed at its forced value and the phase drifted
+       0.7 UI over the last 150 UI (loop bench).
+     - The gating clock clkg, from a transparent replica latch, led x by
+       about 150 ps, so the up and down pulses reached only 0.04 to 0.05 V
+       and the pump's converters did not switch.
+     - One unit buffer after the replica latch (section 1); two made clkg
+       lag x by 70 ps. A replica of the samplers toggled by alternating
+       data would align them exactly, but its divider starts metastable
+       from the operating point and the 10 ns pd bench saw garbage, so it
+       was dropped.
+   * - With the ring bias merged, rclk at ss_cold swung only 0.64 to 1.09 V
+       and the loop bench found no clock edge after release.
+     - The ring's swing at 1 GHz is about 0.13 V, and the unit output
+       buffer gave only 0.16 V peak to peak differential into the
+       detector's clock buffers, the rclk buffer and the divider.
+     - A second, high-gain buffer (vco_buf.sp, three unit pairs on the unit
+       tail) follows it; in the next loop run rclk toggled at every
+       corner, although the clock still reached only 0.21 V peak to peak at
+       ss_cold, so the drive stays marginal.
+   * - R1 x C1 was 97 UI at ff_cold against 120 UI (loop bench).
+     - R1 and C1 both fall with bcs passives.
+     - C1 raised from 100 to 125 pF.
 
 6. Detector layout
 ==================

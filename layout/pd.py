@@ -419,7 +419,7 @@ def build(out):
     for prefix in sorted({path.split(".")[0] for path in devices if path.startswith("xbc")}):
         clock += cell_parts(kit, devices, prefix)
     clock += whole(kit, devices, "xrs")
-    replica = cell_parts(kit, devices, "xrl") + cell_parts(kit, devices, "xrb1") + cell_parts(kit, devices, "xrb2")
+    replica = cell_parts(kit, devices, "xrl") + cell_parts(kit, devices, "xrb")
     gates = {"upper": [], "lower": []}
     for prefix in ("xxor", "xup", "xbu"):
         gates["upper"] += cell_parts(kit, devices, prefix)

@@ -175,8 +175,8 @@ F_LOCK = 0.998
 # overshot by 0.35 UI after a half-UI start, because the integral path
 # built up more frequency during acquisition than the proportional path
 # can slew against.
-c1 = 100e-12
-c1_units = 4
+c1 = 125e-12
+c1_units = 5
 c2 = 0.03e-12
 print("loop filter")
 print(f"  R1           {R1 / 1e3:.1f} kohm  rppd w = 2 um  l = {rppd_length(R1, 2):.1f} um")

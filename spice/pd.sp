@@ -37,13 +37,12 @@ xxor   s1   s1n  s2   s2n  x    xn   vbn vdd vss mcml_xor
 * The replica latch is held transparent and the replica exclusive-or has
 * its other input held low, so clkg follows the buffered clock through
 * the same cells and loads as s1 xor s2. The latch's data path is faster
-* than a flip-flop's clock path, and without the two buffers clkg led x
-* by about 150 ps at ss_hot, which cut the up and down pulses in the loop
-* to a fifth of a volt.
+* than a flip-flop's clock path. Without the buffer clkg led x by about
+* 150 ps at ss_hot, which cut the up and down pulses in the loop to a
+* fifth of a volt; with two it lagged x by 70 ps.
 xrl    c    cbar vdd  vss  cl   cln  vbn vdd vss mcml_latch
-xrb1   cl   cln  cd1  cd1n vbn vdd vss mcml_buf
-xrb2   cd1  cd1n cd2  cd2n vbn vdd vss mcml_buf
-xrx    cd2  cd2n vss  vdd  clkg clkgn vbn vdd vss mcml_xor
+xrb    cl   cln  cd   cdn  vbn vdd vss mcml_buf
+xrx    cd   cdn  vss  vdd  clkg clkgn vbn vdd vss mcml_xor
 
 * up and down gates
 xup    x    xn   clkg clkgn ua   uan  vbn vdd vss mcml_and
