@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------
 # main_job.py  whole loop at tt, its rows and lock plot
 # ----------------------------------------------------------------------
-import csv
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -16,43 +16,54 @@ WAVE = RUN / "loop" / CORNER / "main.txt"
 PLOT = ROOT / "doc/lock_tt.png"
 
 
+FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+
 def loop_rows():
-    """Rows of the configuration whose figure the loop bench prints."""
+    """Rows of the configuration whose figure the loop bench prints, locked rows first."""
     config = tomllib.loads((ROOT / CONFIG).read_text())
-    specs = list(config.get("spec", []))
+    specs = []
     included = config.get("include")
     for path in [included] if isinstance(included, str) else included or []:
         specs += tomllib.loads((ROOT / path).read_text()).get("spec", [])
-    return [(spec["name"], spec["figure"]) for spec in specs
+    specs += config.get("spec", [])
+    return [(spec["name"], spec["figure"].split(".", 1)[1], spec.get("unit", "")) for spec in specs
             if spec["figure"].startswith("loop.") and CORNER in spec.get("corners", [CORNER])]
 
 
-def measured_rows():
-    table = RUN / "values.csv"
-    if not table.exists():
-        return {}
-    with table.open() as handle:
-        return {row["row"]: row for row in csv.DictReader(handle) if row["where"] == CORNER}
+def printed_figures():
+    """Figures that the loop bench printed at the corner, or None if it failed."""
+    log = RUN / "loop" / CORNER / "command.log"
+    if not log.exists():
+        return None
+    text = log.read_text(errors="replace")
+    if "loop bench failed" in text:
+        return None
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
 
 
 def main():
     simulation = subprocess.run(["signoff", "sim", CONFIG, "loop", "--corner", CORNER], cwd=ROOT)
     rows = loop_rows()
-    measured = measured_rows()
-    if not WAVE.exists() or not measured:
+    figures = printed_figures()
+    if not WAVE.exists() or not figures:
         print(f"main: the loop run at {CORNER} failed (signoff sim exit {simulation.returncode}); "
               f"see {RUN / 'loop' / CORNER}", file=sys.stderr)
         return 1
 
     print(f"\nmain: rows of the loop bench at {CORNER}")
     missing = []
-    for name, figure in rows:
-        if name in measured:
-            row = measured[name]
-            print(f"  {name:<14} {figure:<28} {row['value']:>10} {row['unit']}")
+    for name, figure, unit in rows:
+        if figure in figures:
+            print(f"  {name:<16} {figure:<24} {figures[figure]:>12} {unit}")
         else:
             missing.append(name)
-            print(f"  {name:<14} {figure:<28} {'not measured':>10}")
+            print(f"  {name:<16} {figure:<24} {'not measured':>12}")
     if missing:
         print(f"main: the loop bench left {', '.join(missing)} unmeasured; "
               "signoff/pending gives the reason")
