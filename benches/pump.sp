@@ -23,7 +23,7 @@ xwvbn vbn 0 cparasitic c=30f
 * drain erep holds at vtp, where the converter's own diode side sits.
 xconv vctrl ib_conv vtn vtp vcp vdd 0 v2i
 xrep1 rsrc vtp vdd  vdd  sg13_lv_pmos w=20u l=0.3u  ng=4
-xrep2 rdrn vcp rsrc rsrc sg13_lv_pmos w=20u l=0.13u ng=4
+xrep2 rdrn vcp rsrc rsrc sg13_lv_pmos w=20u l=0.3u  ng=4
 vrep  rdrn rhold 0
 erep  rhold 0 vtp 0 1
 xwvtn vtn 0 cparasitic c=15f
@@ -82,7 +82,7 @@ rhold vhs vctrl 1k
 .control
 set num_threads=1
 save vdd vsense#branch vrep#branch vpump#branch vctrl xpump.dummy upp upn dnp dnn
-set kpump = 8
+set kpump = 5
 set bad   = 0
 
 * ----------------------------------------------------------------------
@@ -114,7 +114,7 @@ echo "BENCH: pump supply $&isup uA in the neither state at mid-window"
 * ----------------------------------------------------------------------
 * Each run integrates the current into vctrl over 3 ns around the pulse,
 * from sample 1040 to 2240 of 2.5 ps. The neither run's integral is taken
-* off both pulse runs, and the same run's Iconv/8 gives Ip.
+* off both pulse runs, and the same run's Iconv/5 gives Ip.
 set emax = 0
 set mmax = 0
 set dmax = 0
