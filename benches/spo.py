@@ -12,7 +12,8 @@ from measure.edges import bits_at, crossings
 from measure.offset import decision_point, sampling_offset_ui
 from measure.prbs import prbs7
 
-AFTER_RELEASE_UI = 250
+AFTER_RELEASE_UI = 200
+SETTLE_UI = 80                 # near-locked start, then 120 UI measured
 # data and clock at the flip-flops, after their buffers
 NODES = ("xdut.xpd.d", "xdut.xpd.dbar", "xdut.xpd.c", "xdut.xpd.cbar")
 
@@ -132,7 +133,7 @@ def main():
     time = wave["time"]
     data = wave["xdut_xpd_d"] - wave["xdut_xpd_dbar"]
     clock = wave["xdut_xpd_c"] - wave["xdut_xpd_cbar"]
-    settled = RELEASE + 100 * UI
+    settled = RELEASE + SETTLE_UI * UI
     transitions = [t for direction in ("rise", "fall") for t in crossings(time, data, 0.0, direction)]
     transitions = [t for t in transitions if t >= settled - UI]
     # the retiming flip-flop samples on the falling edge of the buffered clock
