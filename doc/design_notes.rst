@@ -110,6 +110,16 @@ The failures met in the MCML family and its replica bias are listed below.
        0.4 mA more at tt; the clock now takes 147 ps. With the data tracks
        also kept off the clock tracks (section 6), errors_10ps = 0 at
        ss_hot.
+   * - In the whole loop at ss_hot the up and down pulses reached only
+       0.04 to 0.05 V and the pump did not switch, so the loop never locked
+       (loop bench, single-pulse runs).
+     - The transparent replica latch's data path is faster than a
+       flip-flop's clock path, so clkg led x by about 150 ps and the AND
+       gates passed only the overlap.
+     - One unit buffer between the replica latch and the replica XOR. Two
+       made clkg lag x by 70 ps and cut the pulses from the other end. A
+       replica toggled by alternating data was tried and dropped, because
+       its divider starts metastable from the operating point.
 
 2. Bias reference, buffers and quarter-rate interface
 =====================================================
@@ -401,6 +411,20 @@ The failures met in the charge pump are listed below.
        resized compensation devices changed these figures by under 0.5 %.
        Matching down to up by a slow servo on the dummy buffer's output
        current is the next step.
+   * - In the loop at tt with the pump at Iconv/8, d from the weaker pulse
+       charge was 1.43 % (down) against 1.94 % (up), under the 2.0 %
+       target (loop bench).
+     - Real pulses through the detector are narrower and lower than the
+       pump bench's, so each carries about half the static charge.
+     - Ip raised to Iconv/5, the copies' cascodes lengthened to 0.3 um as
+       the converter's, and the filter's own C2 cut to 0.03 pF so that
+       R1 x C2 with the node's other loads stays near 0.2 UI.
+   * - The crossings run read pump_charge of 54 to 164 %.
+     - The pump bench still took Ip as Iconv/8, and its reference copy had
+       the converter's old 0.13 um cascode.
+     - The bench takes Iconv/5 from a copy with the 0.3 um cascode; at the
+       locked corners pump_charge is then 7.0 to 12.8 % and
+       pump_charge_match 6.8 to 9.7 %.
 
 5. Whole-loop benches
 =====================
