@@ -307,17 +307,22 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002):
 WAVE_NAMES = ["rclk", "rdata", "vdd", "idd", "ckp", "ckn", "vctrl"]
 
 
-def loop_run(corner, name, vforce, bits, stop, data_start=DATA_START, ripple=None, extra_nodes=()):
-    """Ring from rest, forced until RELEASE, then the closed loop on PRBS data."""
-    netlist = "\n".join([
+def released_macro(corner, vforce, data, ripple=None):
+    """The macro on its supply with the ring started by en and vctrl forced until RELEASE."""
+    return "\n".join([
         supply(corner, ripple),
         macro(),
-        data_sources(corner, bits, data_start),
+        data,
         cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
         cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE),
         f"vforce force_src 0 {vforce:.5f}",
         f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
     ])
+
+
+def loop_run(corner, name, vforce, bits, stop, data_start=DATA_START, ripple=None, extra_nodes=()):
+    """Ring from rest, forced until RELEASE, then the closed loop on PRBS data."""
+    netlist = released_macro(corner, vforce, data_sources(corner, bits, data_start), ripple)
     extra = " ".join(f"v({node})" for node in extra_nodes)
     control = "\n".join([
         "save rclk rdata vdd xdut.ckp xdut.ckn xdut.vctrl lbond#branch " + " ".join(extra_nodes),
@@ -390,15 +395,7 @@ def pulse_run(corner, name, vforce, transition):
         bits[PULSE_BIT:] = 1
         start = transition - PULSE_BIT * UI
     stop = RELEASE + PULSE_EDGE_AFTER + PULSE_STOP_AFTER
-    netlist = "\n".join([
-        supply(corner),
-        macro(),
-        data_sources(corner, bits, start),
-        cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
-        cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE),
-        f"vforce force_src 0 {vforce:.5f}",
-        f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
-    ])
+    netlist = released_macro(corner, vforce, data_sources(corner, bits, start))
     nodes = [f"xdut.xvco.{stage}{side}" for stage in RING_STAGES for side in "pn"]
     control = "\n".join([
         "save xdut.ckp xdut.ckn xdut.vctrl " + " ".join(nodes),
