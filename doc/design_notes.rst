@@ -519,6 +519,16 @@ The failures met in the whole-loop benches are listed below.
        tail) follows it; in the next loop run rclk toggled at every
        corner, although the clock still reached only 0.21 V peak to peak at
        ss_cold, so the drive stays marginal.
+   * - ripple_jitter stayed over 70 ps at some corner in three rounds
+       (ripple bench): 81 to 268 ps with the first ring and pump; 42.6 ps
+       at tt with the cascoded ring bias, while the other corners did not
+       lock; 40.1 to 76.0 ps (76.0 at ss_cold) with the new pump, the
+       gating-clock buffer and the ring output buffer.
+     - The ring still gains 37 to 45 ps in 10 ns after a 40 mV step at
+       three corners, against its 30 ps budget, and the loop delay of 1.6
+       to 2.1 UI slows the correction.
+     - Open and listed in signoff/pending with the best figures; the ring
+       budget and the loop delay are the work left.
    * - R1 x C1 was 97 UI at ff_cold against 120 UI (loop bench).
      - R1 and C1 both fall with bcs passives.
      - C1 raised from 100 to 125 pF.
