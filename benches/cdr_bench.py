@@ -201,7 +201,7 @@ def note(text):
 # no run waits for C1 to charge through the force switch.
 EN_RISE = 3e-9
 RELEASE = 30e-9
-DATA_START = 0.55e-9       # first data transition centre: half a UI from the tt lock phase
+DATA_START = 0.55e-9       # first data transition centre, fixed; about 0.2 UI from the tt lock phase
 SWEEP_STOP = RELEASE         # the ring bias is still settling earlier, so sweep and check end alike
 CHECK_WINDOW = 12e-9
 FORCE_IMPEDANCE = 100

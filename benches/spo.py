@@ -119,7 +119,7 @@ def flip_flop_offset(corner, trim, delays):
     if np.max(np.abs(placed)) > 0.4 * UI:
         raise MeasurementError("the placing run put a transition more than 0.4 UI from its clock edge")
     delay, captured = decisions(toggle_run(corner, trim, "decision", guess - placed + SWEEP), SWEEP.size)
-    return decision_point(delay, captured, SWEEP_STEP + 1e-12)
+    return decision_point(delay, captured, 2 * SWEEP_STEP)
 
 
 # ----------------------------------------------------------------------

@@ -27,13 +27,16 @@ def sampling_offset_ui(sample_edges, data_edges, ui):
     return float(np.mean(delay[used] - 0.5))
 
 
-def decision_point(delay, captured, resolution):
+def decision_point(delay, captured, resolution, zone=20e-12):
     """Data-to-clock delay at which a flip-flop stops capturing the new bit.
 
     delay is data crossing minus clock crossing at the flip-flop inputs,
     captured is 1 where the bit after that transition was taken. Earlier
-    data must be captured and later data missed; a boundary that is not one
-    clean step, or lies outside the swept delays, is refused.
+    data must be captured and later data missed. Near the boundary the
+    flip-flop may decide either way; the decision point is then the middle
+    of that zone, from the earliest miss to the latest capture, and a zone
+    wider than zone is refused, as is a boundary outside the swept delays
+    or a gap wider than the sweep's resolution.
     """
     delay = np.asarray(delay, dtype=float)
     captured = np.asarray(captured, dtype=int)
@@ -43,9 +46,13 @@ def decision_point(delay, captured, resolution):
     missed = delay[captured == 0]
     if taken.size == 0 or missed.size == 0:
         raise MeasurementError("the decision point lies outside the swept delays")
+    if taken.min() >= missed.max():
+        raise MeasurementError("later data is captured and earlier data missed")
     if taken.max() >= missed.min():
-        raise MeasurementError(
-            f"captures and misses overlap from {missed.min() * 1e12:.1f} to {taken.max() * 1e12:.1f} ps")
+        if taken.max() - missed.min() > zone:
+            raise MeasurementError(
+                f"captures and misses overlap from {missed.min() * 1e12:.1f} to {taken.max() * 1e12:.1f} ps")
+        return float((taken.max() + missed.min()) / 2)
     if missed.min() - taken.max() > resolution:
         raise MeasurementError(
             f"the sweep leaves a {1e12 * (missed.min() - taken.max()):.1f} ps gap at the decision point")

@@ -131,3 +131,22 @@ def test_decision_point_refuses_coarse_gap():
     delay = np.array([-30, -20, 20, 30]) * 1e-12
     with pytest.raises(MeasurementError):
         decision_point(delay, np.array([1, 1, 0, 0]), 4e-12)
+
+
+def test_decision_point_in_the_middle_of_an_uncertain_zone():
+    delay = np.arange(-30, 31, 3) * 1e-12
+    captured = (delay < 0).astype(int)
+    captured[delay == 3e-12] = 1
+    captured[delay == -6e-12] = 0
+    # earliest miss -6 ps, latest capture +3 ps
+    assert decision_point(delay, captured, 4e-12) == pytest.approx(-1.5e-12, abs=1e-15)
+    assert decision_point(delay[::-1], captured[::-1], 4e-12) == pytest.approx(-1.5e-12, abs=1e-15)
+
+
+def test_decision_point_refuses_a_wide_uncertain_zone():
+    delay = np.arange(-30, 31, 3) * 1e-12
+    captured = (delay < 0).astype(int)
+    captured[delay == 15e-12] = 1
+    captured[delay == -15e-12] = 0
+    with pytest.raises(MeasurementError):
+        decision_point(delay, captured, 4e-12)
