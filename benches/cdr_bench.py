@@ -307,14 +307,18 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002):
 WAVE_NAMES = ["rclk", "rdata", "vdd", "idd", "ckp", "ckn", "vctrl"]
 
 
-def released_macro(corner, vforce, data, ripple=None):
-    """The macro on its supply with the ring started by en and vctrl forced until RELEASE."""
+def released_macro(corner, vforce, data, ripple=None, held=False):
+    """The macro on its supply with the ring started by en and vctrl forced until RELEASE.
+
+    With held the control node stays forced for the whole run.
+    """
+    test = f"vtest test_en 0 {corner.vdd}" if held else cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE)
     return "\n".join([
         supply(corner, ripple),
         macro(),
         data,
         cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
-        cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE),
+        test,
         f"vforce force_src 0 {vforce:.5f}",
         f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
     ])

@@ -70,15 +70,8 @@ def path_delays(wave, bits, data_start):
 def toggle_run(corner, trim, name, centres):
     """Loop held open at the trimmed point, data toggling at the given centres."""
     stop = centres[-1] + 2 * UI
-    netlist = "\n".join([
-        bench.supply(corner),
-        bench.macro(),
-        bench.data_sources(corner, None, 0.0, centres=centres),
-        bench.cmos_step("en", "en", 0.0, corner.vdd, bench.EN_RISE),
-        f"vtest test_en 0 {corner.vdd}",
-        f"vforce force_src 0 {trim['vforce']:.5f}",
-        f"rforce force_src vctrl_force {bench.FORCE_IMPEDANCE}",
-    ])
+    netlist = bench.released_macro(corner, trim["vforce"], bench.data_sources(corner, None, 0.0, centres=centres),
+                                   held=True)
     control = "\n".join([
         "save " + " ".join(DECISION_NODES),
         f"tran 5p {stop:.5g} 0 10p",
