@@ -91,3 +91,30 @@ def jitter_pp(edges, ui, reference, window=FINAL_WINDOW_UI):
     if span > window + 1 or span < window - 2:
         raise MeasurementError(f"last {window} edges span {span:.1f} UI; the clock is not at the data rate")
     return float((phase.max() - phase.min()) * ui)
+
+
+def release_state(edges, ui, data_start, release):
+    """Clock and data grid at release, in the frame of the release.
+
+    Returns the first rising edge after release, the index of the data bit
+    under way at release (bit k lies between transition centres
+    data_start + k ui and data_start + (k + 1) ui) and that bit's start.
+    """
+    edges = np.asarray(edges, dtype=float)
+    after = edges[edges >= release]
+    if after.size == 0:
+        raise MeasurementError("no clock edge after release")
+    bit = int(np.floor((release - data_start) / ui))
+    if bit < 0:
+        raise MeasurementError("the data starts after release")
+    return {"clock_rise_s": float(after[0] - release), "bit_index": bit,
+            "data_start_s": float(data_start + bit * ui - release)}
+
+
+def lock_error_pct(model_ui, transistor_ui):
+    """Difference of two lock times as a share of the transistor lock time."""
+    if not (np.isfinite(model_ui) and np.isfinite(transistor_ui)) or model_ui < 0:
+        raise MeasurementError(f"lock times {model_ui} and {transistor_ui} cannot be compared")
+    if transistor_ui <= 0:
+        raise MeasurementError("the transistor lock time is not positive")
+    return float(abs(model_ui - transistor_ui) / transistor_ui * 100)

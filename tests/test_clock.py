@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.clock import NotLocked, drift_ui, jitter_pp, lock, phase_ui
+from measure.clock import NotLocked, drift_ui, jitter_pp, lock, lock_error_pct, phase_ui, release_state
 
 UI = 1e-9
 REFERENCE = 0.2e-9
@@ -161,3 +161,33 @@ def test_lock_accepts_dither_and_pattern_wander():
         assert result["lock_ui"] < 0.55
         worst = max(worst, abs(result["drift_ui"]))
     assert 0.005 < worst < 0.07
+
+
+# ----------------------------------------------------------------------
+# State at release and lock agreement
+# ----------------------------------------------------------------------
+def test_release_state_of_known_grid():
+    edges = np.arange(0, 40e-9, UI) + 0.3e-9
+    state = release_state(edges, UI, 0.55e-9, 30e-9)
+    assert state["clock_rise_s"] == pytest.approx(0.3e-9)
+    assert state["bit_index"] == 29
+    assert state["data_start_s"] == pytest.approx(-0.45e-9)
+
+
+def test_release_state_refuses_missing_edges_and_late_data():
+    with pytest.raises(MeasurementError):
+        release_state(np.array([1e-9, 2e-9]), UI, 0.0, 30e-9)
+    with pytest.raises(MeasurementError):
+        release_state(np.arange(0, 40e-9, UI), UI, 31e-9, 30e-9)
+
+
+def test_lock_error_in_both_orders():
+    assert lock_error_pct(50.0, 40.0) == pytest.approx(25.0)
+    assert lock_error_pct(30.0, 40.0) == pytest.approx(25.0)
+    assert lock_error_pct(40.0, 20.0) == pytest.approx(100.0)
+
+
+def test_lock_error_refuses_what_it_cannot_judge():
+    for model, transistor in ((float("nan"), 40.0), (40.0, 0.0), (-1.0, 40.0)):
+        with pytest.raises(MeasurementError):
+            lock_error_pct(model, transistor)
