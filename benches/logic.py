@@ -14,7 +14,7 @@ SOURCES = ROOT / "benches" / "logic"
 
 # every case that lane_bench.sv must report
 CASES = ("clean", "one_error", "saturate", "bit_order", "frozen", "stuck_low", "stuck_high",
-         "slip", "scan_matches_counter", "div64")
+         "slip", "fresh_start", "scan_matches_counter", "div64")
 OUTPUTS = ("scan_out", "div64_out")
 CASE_LINE = re.compile(r"^case (\w+): (pass|fail)\b(.*)$")
 

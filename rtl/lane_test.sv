@@ -38,18 +38,11 @@ module lane_test (
     // ------------------------------------------------------------------
     // Input capture
     // ------------------------------------------------------------------
-    // received still holds its reset value in the first period after
-    // reset, so the checker starts filling one period later.
-    logic received, primed;
+    logic received;
 
     always_ff @(posedge clk_q or negedge run_n)
-        if (!run_n) begin
-            received <= 1'b0;
-            primed   <= 1'b0;
-        end else begin
-            received <= data_q;
-            primed   <= 1'b1;
-        end
+        if (!run_n) received <= 1'b0;
+        else        received <= data_q;
 
     // ------------------------------------------------------------------
     // PRBS7 checker, x^7 + x^6 + 1
@@ -58,14 +51,17 @@ module lane_test (
     // received bits, then runs on its own predictions, so that a single
     // bit error is counted once. An all-zero register counts as an error
     // and is refilled, since stuck-low data would otherwise load it and
-    // predict zeros for ever. RELOAD_RUN errors in a row also refill it.
+    // predict zeros for ever. RELOAD_RUN errors in a row also refill it,
+    // and so does the rise of the synchronised chk_en, so that counting
+    // starts on seven fresh bits and not on a state left from acquisition.
     localparam logic [2:0] RELOAD_RUN = 3'd4;
 
     logic [6:0] pattern;
     logic [2:0] filled;
     logic [2:0] run_length;
-    logic       loading, predicted, empty, error, reload;
+    logic       starting, loading, predicted, empty, error, reload;
 
+    assign starting  = enable_sync[0] && !enable_sync[1];
     assign loading   = filled != 3'd7;
     assign predicted = pattern[6] ^ pattern[5];
     assign empty     = pattern == 7'd0;
@@ -77,11 +73,12 @@ module lane_test (
             pattern    <= 7'd0;
             filled     <= 3'd0;
             run_length <= 3'd0;
+        end else if (starting) begin
+            filled     <= 3'd0;
+            run_length <= 3'd0;
         end else if (loading) begin
-            if (primed) begin
-                pattern <= {pattern[5:0], received};
-                filled  <= filled + 3'd1;
-            end
+            pattern    <= {pattern[5:0], received};
+            filled     <= filled + 3'd1;
             run_length <= 3'd0;
         end else begin
             pattern    <= {pattern[5:0], predicted};

@@ -57,9 +57,10 @@ module lane_bench;
         end
     endtask
 
+    // two periods to synchronise, one to start and seven to load
     task automatic hold(input bit enable);
         chk_en = enable;
-        periods(3);
+        periods(12);
     endtask
 
     // One capture edge with scan_en low, then seven shifts with scan_en
@@ -156,6 +157,16 @@ module lane_bench;
         read(second);
         report("slip", first > 0 && first < 128 && second === first,
                $sformatf("read %0d after the slip and %0d after 2000 more periods", first, second));
+
+        // a checker left out of step while chk_en is low starts afresh
+        restart();
+        slip = 1'b1;
+        periods(1);
+        slip = 1'b0;
+        hold(1'b1);
+        periods(2000);
+        read(value);
+        report("fresh_start", value === 8'd0, $sformatf("read %0d, expected 0", value));
 
         report("scan_matches_counter", mismatches == 0,
                $sformatf("%0d scans differ from the counter", mismatches));
