@@ -3,9 +3,11 @@
 # flow.py  stock ORFS flow of lane_test, slack and route violations
 # ----------------------------------------------------------------------
 import json
+import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -37,9 +39,12 @@ def read(path):
 
 def number(text, label):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
         raise FlowError(f"{label}: {text!r} is not a number")
+    return value
 
 
 def corner_slacks(log_text):
@@ -112,6 +117,9 @@ def run_flow(work):
     flow_home = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (flow_home / "Makefile").exists():
         raise FlowError(f"no ORFS flow at {flow_home}")
+    # a fresh run every time, since make would keep the steps of an earlier one
+    for stale in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / stale, ignore_errors=True)
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"FLOW_HOME={flow_home}", f"NUM_CORES={THREADS}", "finish"]
     log = work / "flow.log"

@@ -17,6 +17,7 @@ CASES = ("clean", "one_error", "saturate", "bit_order", "frozen", "stuck_low", "
          "slip", "fresh_start", "scan_matches_counter", "div64")
 OUTPUTS = ("scan_out", "div64_out")
 CASE_LINE = re.compile(r"^case (\w+): (pass|fail)\b(.*)$")
+OUTPUT_LINE = re.compile(r"^output (\w+):\s*(known|unknown)$")
 
 
 class BenchError(Exception):
@@ -57,6 +58,13 @@ def verilator_bench(folder):
     return parse_cases(text)
 
 
+def count_from(line):
+    match = re.match(r"^(\w+) = (\d+)$", line.strip())
+    if not match:
+        raise BenchError(f"unreadable count line {line.strip()!r}")
+    return int(match.group(2))
+
+
 def parse_cases(text):
     """Case results and the bench's own failure count from its output."""
     results, count = {}, None
@@ -68,7 +76,7 @@ def parse_cases(text):
                 raise BenchError(f"case {name} is reported twice")
             results[name] = (verdict == "pass", detail.strip(" ()"))
         elif line.startswith("failures ="):
-            count = int(line.split("=")[1])
+            count = count_from(line)
     missing = [name for name in CASES if name not in results]
     if missing:
         raise BenchError(f"the testbench did not report {', '.join(missing)}")
@@ -96,13 +104,13 @@ def parse_reset(text):
     """Count of outputs seen unknown after reset, checked against the per-output lines."""
     states, count, samples = {}, None, None
     for line in text.splitlines():
-        match = re.match(r"^output (\w+):\s*(known|unknown)$", line.strip())
+        match = OUTPUT_LINE.match(line.strip())
         if match:
             states[match.group(1)] = match.group(2) == "unknown"
         elif line.startswith("reset_x ="):
-            count = int(line.split("=")[1])
+            count = count_from(line)
         elif line.startswith("samples ="):
-            samples = int(line.split("=")[1])
+            samples = count_from(line)
     if sorted(states) != sorted(OUTPUTS):
         raise BenchError(f"the reset test reported outputs {sorted(states)}, expected {sorted(OUTPUTS)}")
     if count is None or not samples:
@@ -136,6 +144,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as failure:
+    except BenchError as failure:
         print(f"logic bench: {failure}", file=sys.stderr)
         sys.exit(1)
