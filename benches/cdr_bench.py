@@ -324,9 +324,14 @@ def released_macro(corner, vforce, data, ripple=None, held=False):
     ])
 
 
-def loop_run(corner, name, vforce, bits, stop, data_start=DATA_START, ripple=None, extra_nodes=()):
-    """Ring from rest, forced until RELEASE, then the closed loop on PRBS data."""
+def loop_run(corner, name, vforce, bits, stop, data_start=DATA_START, ripple=None, extra_nodes=(), logic=""):
+    """Ring from rest, forced until RELEASE, then the closed loop on PRBS data.
+
+    logic holds netlist lines of co-simulated logic on the macro's outputs.
+    """
     netlist = released_macro(corner, vforce, data_sources(corner, bits, data_start), ripple)
+    if logic:
+        netlist += "\n" + logic
     extra = " ".join(f"v({node})" for node in extra_nodes)
     control = "\n".join([
         "save rclk rdata vdd xdut.ckp xdut.ckn xdut.vctrl lbond#branch " + " ".join(extra_nodes),

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 import cdr_bench as bench
+import cosim
 from cdr_bench import RELEASE, UI, BenchError, Corner, MeasurementError, note, report
 from measure.bits import align, errors
 from measure.clock import NotLocked, edge_index, jitter_pp, lock, phase_ui
@@ -62,10 +63,14 @@ def main():
     corner = Corner()
     bits = prbs7(int(RELEASE / UI) + AFTER_RELEASE_UI + 20)
     stop = RELEASE + AFTER_RELEASE_UI * UI
-    wave, trim = bench.trimmed_run(corner, RATE_OFFSET, bits, stop)
+    # lane_test on clk_q and data_q, its counter scanned out at the end
+    schedule = cosim.Schedule()
+    logic = cosim.netlist(schedule, corner.vdd, cosim.build(corner.folder).name, stop)
+    wave, trim = bench.trimmed_run(corner, RATE_OFFSET, bits, stop, logic=logic, extra_nodes=cosim.SAVED)
     result = measure_run(corner, wave, bits, trim["data_start"])
     for name, value in result.items():
         report(name, value)
+    report("lane_errors", cosim.read_scan(wave["time"], wave["scan_clk"], wave["scan_out"], corner.vdd), digits=6)
 
     # proportional step and loop delay from single pulses at the lock point
     response = bench.loop_response(corner, trim["vforce"])
@@ -93,6 +98,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasurementError) as failure:
+    except (BenchError, MeasurementError, cosim.CosimError, ValueError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
