@@ -107,6 +107,7 @@ let offmax  = vecmax(offset)
 let isup    = vpump#branch[half] * 1e6
 set leakmax = "$&leakmax"
 set offmax  = "$&offmax"
+wrdata pump_window.txt v(vctrl) ipstat
 echo "BENCH: pump supply $&isup uA in the neither state at mid-window"
 
 * ----------------------------------------------------------------------
@@ -118,6 +119,7 @@ echo "BENCH: pump supply $&isup uA in the neither state at mid-window"
 set emax = 0
 set mmax = 0
 set dmax = 0
+echo "# vctrl_v q_up_fc q_down_fc q_expected_fc" > pump_pulses.txt
 foreach x 0 0.5 1
   foreach s 0 1 2
     alterparam xv = $x
@@ -158,6 +160,8 @@ foreach x 0 0.5 1
         let qdfc  = qdown * 1e15
         let qefc  = qexp * 1e15
         echo "BENCH: point $x up $&qufc fC, down $&qdfc fC, Ip x 0.5 ns $&qefc fC"
+        let vpoint = 0.3 + $x * ($top - 0.3)
+        echo "$&vpoint $&qufc $&qdfc $&qefc" >> pump_pulses.txt
         if qup le 0 or qdown le 0
           echo "pump: a pulse charge has the wrong sign at window point $x"
           set bad = 1

@@ -73,6 +73,7 @@ set num_threads=1
 save vdd outp outn xvco.xc1.tail xvco.xc2.tail xvco.xc3.tail xvco.xc4.tail
 set tailmin = 10
 set failed = 0
+echo "# sel vctrl_v frequency_ghz" > vco_curve.txt
 let td = 24e-9
 let tstep = 5e-12
 
@@ -159,6 +160,22 @@ foreach s 0 1 2 3 4 5 6
   end
   if $s = 1
     set fmax = $&f1
+  end
+
+  * frequency curve point, kept for the datasheet
+  if $s lt 4
+    let cvdd = v(vdd)
+    let cvf  = 0.3
+    if $s = 1
+      let cvf = cvdd[0] - 0.3
+    end
+    if $s = 2
+      let cvf = 0.45 * cvdd[0]
+    end
+    if $s = 3
+      let cvf = $vlock
+    end
+    echo "$s $&cvf $&f1" >> vco_curve.txt
   end
 
   * lock point, quadratic through the window ends and the probe
