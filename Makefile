@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizes layout layout-png test unit signoff crossings main clean
+.PHONY: all setup tables sizes layout layout-png test unit signoff crossings main noise datasheet clean
 
 all: sizes
 
@@ -58,6 +58,21 @@ crossings: layout
 # ----------------------------------------------------------------------
 main: setup layout
 	$(PYTHON) benches/main_job.py
+
+# ----------------------------------------------------------------------
+# Datasheet from one run
+# ----------------------------------------------------------------------
+# No row reads the noise bench, so signoff run leaves it out. make noise
+# runs it at every corner into build/signoff/wavcdr.sim.noise, and FROM
+# brings it into the datasheet:
+# make datasheet RUN=/path/to/run RUN_NAME="clean-clone CI run of commit abc1234" \
+#   FROM='--from noise build/signoff/wavcdr.sim.noise "signoff sim of commit abc1234"'
+noise: layout
+	$(SIGNOFF) sim signoff/wavcdr.toml noise -j 2
+
+datasheet:
+	@test -n "$(RUN)" && test -n "$(RUN_NAME)" || { echo "datasheet: set RUN and RUN_NAME"; exit 1; }
+	$(PYTHON) doc/datasheet.py "$(RUN)" "$(RUN_NAME)" $(FROM)
 
 clean:
 	rm -rf build

@@ -12,8 +12,6 @@ noise bench: random jitter of the ring estimated from one cell's .noise
 * ----------------------------------------------------------------------
 * Supply, bias and control
 * ----------------------------------------------------------------------
-.param vf = {0.45 * vdd}
-
 vdd   vdd    0  {vdd}
 xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias
 xmb   ib_mcml vbn vdd 0 mcml_bias
@@ -21,7 +19,7 @@ xdp   ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u
 xwvbn vbn 0 cparasitic c=30f
 
 * control node held through 200 ohm, with the loop filter on it
-vfs   vf_s   0  {vf}
+vfs   vf_s   0  {0.45 * vdd}
 rfs   vf_s   vctrl 200
 xfilt vctrl 0 loop_filter
 xconv vctrl ib_conv vtn vtp vcp vdd 0 v2i
@@ -61,31 +59,32 @@ xw7   rpo 0 cparasitic c=3f
 .control
 set num_threads=1
 set failed = 0
-let tstep = 10e-12
+
+* A 20 ps step leaves 50 points in a period. Against 10 ps it moved every
+* figure by under 1 % at every corner and halves the run time.
+let tstep = 20e-12
 
 * ----------------------------------------------------------------------
 * Lock point
 * ----------------------------------------------------------------------
-* Two short runs give the frequency at 0.45 vdd and 60 mV towards 1 GHz,
-* and a line through them gives the control voltage for 1 GHz. The
-* estimate needs the ring's current near lock, not the exact lock point.
+* Runs 0 to 2 give the frequency at 0.45 vdd, 60 mV towards 1 GHz and
+* then at the secant's estimate of 1 GHz, and run 3 is the final one at
+* the secant's next estimate. The control node is moved with alter, so
+* the deck is read only once. At ff_cold the ring's swing still grows
+* until about 20 ns, so run 3 lasts 32 ns and takes its slew rate from
+* the last 12 ns.
 save xvco.r1p xvco.r1n vdd bal vctrl
-foreach k 0 1 2
-  if $k = 1
-    alterparam vf = $vnext
+let va = @vfs[dc]
+set vnow = "$&va"
+foreach k 0 1 2 3
+  if $k gt 0
+    alter vfs dc = $vnow
   end
-  if $k = 2
-    alterparam vf = $vlock
+  if $k lt 3
+    tran 20p 12n
+  else
+    tran 20p 32n
   end
-  reset
-  if $k = 2
-    op
-    let vbal = v(bal)
-    let vhold = v(vctrl)
-    set vbal = "$&vbal"
-    set vhold = "$&vhold"
-  end
-  tran 10p 10n
 
   * crossings of r1p - r1n either way, once the ring has settled
   linearize xvco.r1p xvco.r1n vdd
@@ -94,7 +93,10 @@ foreach k 0 1 2
   let v0   = vd[0,m-2]
   let v1   = vd[1,m-1]
   let t0   = time[0,m-2]
-  let late = t0 gt 5e-9
+  let late = t0 gt 6e-9
+  if $k = 3
+    let late = t0 gt 20e-9
+  end
   let rise = (v0 lt 0) * (v1 ge 0) * late
   let fall = (v0 ge 0) * (v1 lt 0) * late
   let any  = rise + fall
@@ -110,41 +112,61 @@ foreach k 0 1 2
   let last  = maximum(tcr * rise)
   let frst  = minimum(tcr * rise + (1 - rise))
   let fring = (nrise - 1) / (last - frst)
-  let slew  = mean(any * abs(v1 - v0) / tstep) * (m - 1) / ncross
+  let slope = any * abs(v1 - v0) / tstep
 
-  if $k = 0
-    let vsup = v(vdd)
-    let va   = 0.45 * vsup[0]
-    let vb   = va - 0.06
+  let ghz = fring / 1e9
+  echo "BENCH: run $k at vctrl $vnow V, ring at $&ghz GHz"
+
+  * secant towards 1 GHz inside the window
+  if $k lt 3
+    let vsup  = v(vdd)
+    let vnext = $vnow - 0.06
     if fring lt 1e9
-      let vb = va + 0.06
+      let vnext = $vnow + 0.06
     end
-    set va = "$&va"
-    set fa = "$&fring"
-    set vnext = "$&vb"
+    if $k gt 0
+      let kv = (fring - $fprev) / ($vnow - $vprev)
+      if kv le 0
+        echo "noise: the ring frequency does not rise with vctrl in run $k"
+        set failed = 1
+        let kv = 1e10
+      end
+      let vnext = $vnow + (1e9 - fring) / kv
+    end
+    if vnext lt 0.3
+      let vnext = 0.3
+    end
+    if vnext gt vsup[0] - 0.3
+      let vnext = vsup[0] - 0.3
+    end
+    set vprev = "$vnow"
+    set fprev = "$&fring"
+    set vnow  = "$&vnext"
   end
-  if $k = 1
-    let vsup = v(vdd)
-    let kv   = (fring - $fa) / ($vnext - $va)
-    if kv le 0
-      echo "noise: the ring frequency does not rise with vctrl"
+
+  * slew rate at the crossings, the same in both halves of the window
+  if $k = 3
+    let early = t0 lt 26e-9
+    let nearly = mean(any * early) * (m - 1)
+    let nlate  = mean(any * (1 - early)) * (m - 1)
+    let slew   = mean(slope) * (m - 1) / ncross
+    let slewa  = mean(slope * early) * (m - 1) / (nearly + 1e-9)
+    let slewb  = mean(slope * (1 - early)) * (m - 1) / (nlate + 1e-9)
+    if abs(slewb / slewa - 1) gt 0.03
+      echo "noise: the ring's slew rate still moves from $&slewa to $&slewb V/s"
       set failed = 1
-      let kv = 1e9
     end
-    let vl   = $vnext + (1e9 - fring) / kv
-    if vl lt 0.3
-      let vl = 0.3
-    end
-    if vl gt vsup[0] - 0.3
-      let vl = vsup[0] - 0.3
-    end
-    set vlock = "$&vl"
-  end
-  if $k = 2
     set fring = "$&fring"
     set slew  = "$&slew"
   end
 end
+
+* balanced level and control voltage of the final point
+op
+let vbal  = v(bal)
+let vhold = v(vctrl)
+set vbal  = "$&vbal"
+set vhold = "$&vhold"
 
 * ----------------------------------------------------------------------
 * Output noise of the cell
@@ -172,9 +194,9 @@ let vnoise = sqrt(area)
 * ----------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------
-* Eight crossings make one period of the four-stage ring. Between two
-* data transitions the loop leaves the ring alone for at most PRBS7's
-* longest run, seven bits, so the long-term figure inside the loop
+* Eight crossings make one period of the four-stage ring. The loop
+* corrects the ring at every data transition, and PRBS7's longest run
+* leaves it alone for 7 to 8 UI, so the long-term figure inside the loop
 * bandwidth adds up eight periods.
 let cross  = vnoise / $slew
 let period = cross * sqrt(8)
