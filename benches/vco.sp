@@ -1,6 +1,6 @@
 * vco testbench: open-loop ring through the test path
 * ----------------------------------------------------------------------
-* vco.sp  ring range, supply response and proportional pulse response
+* vco.sp  ring range and supply response
 * ----------------------------------------------------------------------
 .include ../spice/vco.sp
 
@@ -8,14 +8,13 @@
 * Stimulus
 * ----------------------------------------------------------------------
 * sel 0 and 1 force the window ends, sel 2 the probe point, sel 3 the
-* lock point undisturbed, sel 4 the lock point 30 mV higher throughout,
-* sel 5 a 40 mV supply step and sel 6 a 0.5 ns current pulse into vctrl
+* lock point undisturbed, sel 4 the lock point 30 mV higher throughout
+* and sel 5 a 40 mV supply step
 .param sel   = 0
 .param vlock = {0.45 * vdd}
 .param vf    = {sel == 0 ? 0.3 : (sel == 1 ? vdd - 0.3 : (sel == 2 ? 0.45 * vdd : vlock))}
 .param shift = {sel == 4 ? 0.03 : 0}
 .param sup   = {sel == 5 ? 0.04 : 0}
-.param inj   = {sel == 6 ? 1 : 0}
 .param tdist = 24n
 .param vlo   = {vdd - 0.3}
 
@@ -30,11 +29,6 @@ rtest test_s test_en 50
 * forced control voltage
 vfs   vf_s   0  {vf}
 rfs   vf_s   vctrl_force 200
-
-* 25 uA for 0.5 ns into vctrl, four pump pulses' worth; the source rests
-* at vf so that it draws no current from the forced node
-vinj  inj_s  0  pwl(0 {vf} {tdist} {vf} {tdist + 20p} {vf + inj} {tdist + 0.5n} {vf + inj} {tdist + 0.52n} {vf})
-rinj  inj_s  vctrl 40k
 
 * idle pump inputs at MCML levels
 vupp  upp    0  {vlo}
@@ -79,7 +73,7 @@ let tstep = 5e-12
 
 * Runs in a fixed order: each run and its linearized copy make two plots,
 * so the disturbed runs read the undisturbed crossing times from tran8.
-foreach s 0 1 2 3 4 5 6
+foreach s 0 1 2 3 4 5
   alterparam sel = $s
   if $s gt 2
     alterparam vlock = $vlock
@@ -265,33 +259,6 @@ foreach s 0 1 2 3 4 5 6
     set stepphase = $&stepph
     set steppeak = $&peak
   end
-
-  * pulse: a line through the last 5 ns carries the integral path back to
-  * the pulse centre, and the share reached at the first crossing 0.5 ns
-  * or more after the pulse is the immediate part
-  if $s = 6
-    let tc   = td + 0.25e-9
-    let fit  = (tran8.rc gt td + 5e-9) * (tran8.rc lt td + 10e-9)
-    let nfit = mean(fit) * 30
-    let xm   = mean(fit * (tran8.rc - tc)) * 30 / nfit
-    let ym   = mean(fit * phi) * 30 / nfit
-    let slope = mean(fit * (tran8.rc - tc - xm) * (phi - ym)) / mean(fit * (tran8.rc - tc - xm) ^ 2)
-    let base = ym - slope * xm
-    let line = base + slope * (tran8.rc - tc)
-    let half = 0.5 / tran8.fref / 1e9
-    let early = (tran8.rc ge td + 1e-9) * (tran8.rc lt td + 1e-9 + half)
-    let nearly = mean(early) * 30
-    let rsum = mean(early * phi / line) * 30 / (nearly + 1e-9) * 100
-    let short = 1 - phi / line
-    let win  = (tran8.rc gt td) * (tran8.rc le td + 8e-9)
-    let gap  = tran8.rc[1,29] - tran8.rc[0,28]
-    let lps  = (mean(win[1,29] * short[1,29] * gap) * 29 - 0.25e-9) * 1e12
-    set response = $&rsum
-    set lag = $&lps
-    if nfit lt 6 or nearly lt 1 or abs(base) lt 1e-13
-      set failed = 1
-    end
-  end
 end
 
 if $failed = 0
@@ -303,8 +270,6 @@ if $failed = 0
   echo "step_phase_ps = $stepphase"
   echo "step_peak_pct = $steppeak"
   echo "tail_v = $tailmin"
-  echo "pulse_response_pct = $response"
-  echo "pulse_lag_ps = $lag"
 else
   echo "vco: a window, crossing list or fit did not complete, no figures"
 end

@@ -309,6 +309,16 @@ filter are listed below.
        (vco bench pulse_response_pct, tt and ss_hot).
      - Rf of 6.1 kohm was sized for the old half copy of Iconv.
      - Rf 4.9 kohm.
+   * - The vco bench's control-pulse figures read 204, 130, 51 and 120 %
+       immediate share and -3048 to +280 ps lag (tt, ss_hot, ss_cold,
+       ff_cold), in the clean-clone CI run of commit 87e92fc and again
+       since.
+     - The 25 uA pulse went into a node held by the force switch and the
+       200 ohm tester source, so most of it never reached C1, and the line
+       fitted to the integral path was taken from a node still settling.
+     - The pulse run was taken out of the vco bench. The model's ring
+       characterisation measures the immediate share and lag from a
+       pulse at the converter's input with the loop filter in place.
 
 4. Charge pump
 ==============
