@@ -207,11 +207,15 @@ CHECK_WINDOW = 12e-9
 FORCE_IMPEDANCE = 100
 
 
-def sweep(corner, levels, bits, stop=SWEEP_STOP, phases=None):
+def sweep(corner, levels, bits, stop=SWEEP_STOP, phases=None, logic=""):
     """Free-running ring frequency at each forced control voltage, one run each.
 
-    Each run repeats the start of the loop run, data included.
+    Each run repeats the start of the loop run, data included, and logic
+    holds the loop run's co-simulated logic. The logic cannot be rewound by
+    a reset, so a deck with logic takes one level.
     """
+    if logic and len(levels) != 1:
+        raise BenchError("a sweep with co-simulated logic takes one level a deck")
     netlist = "\n".join([
         f".param vforce={levels[0]:.5f}",
         supply(corner),
@@ -221,7 +225,7 @@ def sweep(corner, levels, bits, stop=SWEEP_STOP, phases=None):
         f"vtest test_en 0 {corner.vdd}",
         "vforce force_src 0 {vforce}",
         f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
-    ])
+    ] + ([logic] if logic else []))
     steps = ["save xdut.ckp xdut.ckn xdut.vctrl"]
     for index, level in enumerate(levels):
         if index:
@@ -271,7 +275,7 @@ def solve(points, target):
     return float(roots[0]), float(np.polyval(np.polyder(fit), roots[0]))
 
 
-def trim(corner, offset, bits, checks=3, tolerance=0.0002):
+def trim(corner, offset, bits, checks=3, tolerance=0.0002, logic=""):
     """Forced control voltage that puts the ring at (1 + offset) times the data rate.
 
     Returns the voltage, the swept slope, and the time of the ring's last
@@ -280,6 +284,9 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002):
     A short three-point sweep over the lock points of all corners, widened to
     the window ends when it misses, then check runs that repeat the forced
     part of the loop run, each followed by a step along the swept slope.
+    The check runs carry the loop run's co-simulated logic, whose events
+    move the integration steps and with them the ring's rate by up to
+    0.13 % (loop bench at tt).
     """
     points = sweep(corner, [0.35, 0.5, 0.65], bits)
     target = (1 + offset) / UI
@@ -289,7 +296,7 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002):
     vforce, slope = solve(points, target)
     for _ in range(checks):
         phases = []
-        checked = sweep(corner, [vforce], bits, stop=RELEASE, phases=phases)
+        checked = sweep(corner, [vforce], bits, stop=RELEASE, phases=phases, logic=logic)
         if not checked:
             raise MeasurementError(f"the ring does not run in the check at {vforce:.4f} V")
         frequency = checked[0][1]
@@ -350,7 +357,7 @@ def trimmed_run(corner, offset, bits, stop, near_lock=False, **options):
     the loop starts close to its lock phase. Otherwise the fixed DATA_START
     is used. The forced part of the run is measured again for the record.
     """
-    vforce, slope, last_rise, frequency = trim(corner, offset, bits)
+    vforce, slope, last_rise, frequency = trim(corner, offset, bits, logic=options.get("logic", ""))
     data_start = last_rise % UI + UI if near_lock else DATA_START
     note(f"trim: vctrl_force {vforce:.4f} V, KVCO {slope / 1e9:.3f} GHz/V, data start {data_start * 1e12:.0f} ps")
     wave = loop_run(corner, "main", vforce, bits, stop, data_start=data_start, **options)

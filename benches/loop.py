@@ -7,10 +7,12 @@ import sys
 import numpy as np
 
 import cdr_bench as bench
+import characterise
 import cosim
+import model_run
 from cdr_bench import RELEASE, UI, BenchError, Corner, MeasurementError, note, report
 from measure.bits import align, errors
-from measure.clock import NotLocked, edge_index, jitter_pp, lock, phase_ui
+from measure.clock import NotLocked, edge_index, jitter_pp, lock, lock_error_pct, phase_ui, release_state
 from measure.edges import bits_at, crossings
 from measure.power import mean_power
 from measure.prbs import prbs7
@@ -90,6 +92,20 @@ def main():
     report("loop_delay_ui", max(response["up"]["delay_ui"], response["down"]["delay_ui"]))
     for name in ("r1_ohm", "r1c1_ui", "r1c2_ui"):
         report(name, loop_filter[name])
+    # model from the state at release, with this corner's block figures
+    params = characterise.characterise(corner)
+    rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
+    state = release_state(rises, UI, trim["data_start"], RELEASE)
+    state["frequency_offset"] = trim["free_offset"]
+    state["vctrl_v"] = float(np.interp(RELEASE, wave["time"], wave["vctrl"]))
+    model = model_run.simulate(corner.folder, params, state, AFTER_RELEASE_UI)
+    try:
+        model_lock = lock(model["clock_rise"], UI, model["data_start"], 0.0)["lock_ui"]
+        report("model_lock_ui", model_lock)
+        report("model_lock_error_pct", lock_error_pct(model_lock, result["lock_ui"]))
+    except NotLocked as failure:
+        note(f"model: no lock: {failure}")
+        report("model_lock_error_pct", 100.0)
     report("free_offset_pct", trim["free_offset"] * 100)
     report("kvco_ghz_per_v", trim["kvco"] / 1e9)
     report("cpu_s", bench.cpu_seconds())
