@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizes layout layout-png test unit signoff crossings main clean
+.PHONY: all setup tables sizes layout layout-png model test unit signoff crossings main clean
 
 all: sizes
 
@@ -35,9 +35,24 @@ layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/pd.gds doc/pd_layout.png
 
 # ----------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------
+VERILATOR     ?= verilator
+MODEL_SOURCES := $(addprefix model/,wavcdr_pkg.sv prbs7_source.sv phase_detector.sv \
+                   charge_pump.sv loop_filter.sv ring_oscillator.sv quarter_rate.sv \
+                   wavcdr_model.sv wavcdr_main.sv)
+
+model: build/model/wavcdr_model
+
+build/model/wavcdr_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) --binary --timing -O2 -Wall -Wno-UNUSEDSIGNAL --top-module wavcdr_main \
+	  -Mdir build/model/obj -o ../wavcdr_model $(MODEL_SOURCES)
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-test: setup sizes layout unit signoff
+test: setup sizes layout model unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -56,7 +71,7 @@ crossings: layout
 # ----------------------------------------------------------------------
 # Main job: whole loop at tt with its plot
 # ----------------------------------------------------------------------
-main: setup layout
+main: setup layout model
 	$(PYTHON) benches/main_job.py
 
 clean:
