@@ -542,6 +542,20 @@ The failures met in the whole-loop benches are listed below.
    * - R1 x C1 was 97 UI at ff_cold against 120 UI (loop bench).
      - R1 and C1 both fall with bcs passives.
      - C1 raised from 100 to 125 pF.
+   * - With lane_test co-simulated, the ring ran 0.067 % below the data
+       rate at release in place of the trimmed 0.200 %, and the loop at tt
+       locked in 22.9 UI in place of 39.9 UI (loop bench).
+     - The logic's events move the integration steps, and the ring's rate
+       depends on them: at tt with vctrl_force 0.4817 V the forced ring
+       ran 0.200 % slow with the 20 ps step limit of the loop runs,
+       0.049 % slow with the logic added, 0.116 % fast at 10 ps and
+       0.206 % fast at 5 ps (30 ns check runs). So the ring's absolute
+       rate in these runs is about 0.4 % off its converged value, while
+       runs with the same netlist and steps agree to 0.0001 %.
+     - The trim's check runs carry the same co-simulated logic as the loop
+       run. The 5 ps limit costs about four times the CPU time, so the
+       loop runs keep 20 ps. Frequencies of the ring from different
+       benches are compared only within one step setting.
 
 6. Detector layout
 ==================
