@@ -11,9 +11,12 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lane_test.sv"
 SOURCES = ROOT / "benches" / "logic"
+MODEL = [ROOT / "model" / name for name in ("wavcdr_pkg.sv", "prbs7_source.sv", "phase_detector.sv",
+         "charge_pump.sv", "loop_filter.sv", "ring_oscillator.sv", "quarter_rate.sv", "wavcdr_model.sv")]
+PARAMS = SOURCES / "model_tt.par"
 
 # every case that lane_bench.sv must report
-CASES = ("clean", "one_error", "saturate", "bit_order", "frozen", "stuck_low", "stuck_high",
+CASES = ("lock", "clean", "one_error", "saturate", "bit_order", "frozen", "stuck_low", "stuck_high",
          "slip", "fresh_start", "scan_matches_counter", "div64")
 OUTPUTS = ("scan_out", "div64_out")
 CASE_LINE = re.compile(r"^case (\w+): (pass|fail)\b(.*)$")
@@ -50,11 +53,20 @@ def lint(folder):
 # ----------------------------------------------------------------------
 # Verilator testbench
 # ----------------------------------------------------------------------
-def verilator_bench(folder):
+def build_bench(folder):
+    sources = MODEL + [RTL, SOURCES / "qrate_source.sv", SOURCES / "lane_bench.sv"]
+    missing = [str(path) for path in sources if not path.exists()]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}")
     tool(["verilator", "--binary", "--timing", "-j", "2", "--Mdir", "lane_bench", "--top-module", "lane_bench",
-          "-o", "lane_bench", str(RTL), str(SOURCES / "qrate_source.sv"), str(SOURCES / "lane_bench.sv")],
-         folder, "verilator_build.log")
-    text = tool([str(folder / "lane_bench" / "lane_bench")], folder, "lane_bench.log")
+          "-o", "lane_bench"] + [str(path) for path in sources], folder, "verilator_build.log")
+    return folder / "lane_bench" / "lane_bench"
+
+
+def run_bench(binary, folder, params=PARAMS):
+    if not pathlib.Path(params).exists():
+        raise BenchError(f"missing the model parameter file {params}")
+    text = tool([str(binary), f"+params={params}"], folder, "lane_bench.log")
     return parse_cases(text)
 
 
@@ -130,7 +142,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     results = {"lint": lint(folder)}
-    results.update(verilator_bench(folder))
+    results.update(run_bench(build_bench(folder), folder))
     for name, (passed, detail) in results.items():
         print(f"# {name:22s} {'pass' if passed else 'FAIL'}  {detail}")
     count, states = reset_test(folder)
