@@ -219,10 +219,20 @@ utilisation. The flow took 117 s of wall time, and the whole bench 1 min
 ===============
 
 benches/logic.py builds a self-checking Verilator testbench of lane_test in
-its run folder and prints one line for each case below. A quarter-rate PRBS7
-source (benches/logic/qrate_source.sv) drives clk_q and data_q, launching
-each bit 0.16 ns after clk_q falls, with controls to invert a bit, drop a
-serial bit, or hold the data low or high.
+its run folder and prints one line for each case below. The real-number loop
+model (model/wavcdr_model.sv) drives clk_q and data_q. Its blocks and start
+come from benches/logic/model_tt.par, which benches/logic/model_params.py
+writes from the model.par that `signoff sim signoff/wavcdr.toml jtol --corner
+tt` leaves in its run folder. The model is released with the ring 0.2 % slow
+and the data 0.375 UI late, and the model harness locks 37 UI later from that
+start. The testbench waits 400 UI before the first case.
+
+Errors are injected through the model's inject input, each on a serial bit
+that data_q keeps, and the testbench counts the data_q bits that differ from
+the sent pattern. Stuck-low and stuck-high data come from a mux in front of
+lane_test's data_q input. The model never drops a bit, so the slip and
+fresh_start cases run a second lane_test on a small quarter-rate PRBS7 source
+(benches/logic/qrate_source.sv) that can drop one serial bit.
 
 .. list-table::
    :header-rows: 1
@@ -232,14 +242,18 @@ serial bit, or hold the data low or high.
      - Pass condition
    * - lint
      - verilator -Wall reports nothing on rtl/lane_test.sv
+   * - lock
+     - from 400 UI the rising edges of rclk stay within 0.1 UI peak to peak
+       of the data over 200 UI, and no retimed bit is dropped or repeated
+       up to the div64 case
    * - clean
-     - 2000 clean periods read 0
+     - 2000 clean periods read 0, and no data_q bit differs from the pattern
    * - one_error
-     - one inverted bit reads 1
+     - one injected error reaches data_q and reads 1
    * - saturate
-     - 300 inverted bits, 16 periods apart, read 255
+     - 300 injected errors, 16 periods apart, all reach data_q and read 255
    * - bit_order
-     - 53 inverted bits read 0x35
+     - 53 injected errors read 0x35
    * - frozen
      - 20 errors with chk_en low read 0, then 3 with chk_en high read 3
    * - stuck_low
@@ -255,7 +269,7 @@ serial bit, or hold the data low or high.
    * - scan_matches_counter
      - every scanned value equals the counter
    * - div64
-     - div64_out rises every 64 ns, 16 clk_q periods
+     - two successive periods of div64_out each hold 64 rising edges of rclk
 
 The bench's figure failures counts the failed cases. The Icarus reset test
 (benches/logic/reset_test.sv) starts with every register unknown and with
@@ -263,8 +277,8 @@ rst_n, chk_en, scan_en and data_q unknown. rst_n falls at 1 ns and the other
 inputs become known at 20 ns, during reset. Both outputs are sampled every
 0.25 ns from 2 ns through reset, release, counting and a scan, and the
 figure reset_x counts the outputs seen unknown (x or z). On commit
-f270fe4 `signoff sim signoff/wavcdr.toml logic` gave failures = 0 and
-reset_x = 0.
+60981b8 `signoff sim signoff/wavcdr.toml logic` gave failures = 0 and
+reset_x = 0, in 68 s of CPU time with the Verilator build.
 
 benches/cosim.py puts lane_test into an ngspice transient through d_cosim and
 Icarus, on the analog nets clk_q and data_q, with rst_n, chk_en, scan_en and
@@ -278,6 +292,6 @@ tests/test_cosim.py reads 3 from it. The scan there runs at 2 ns because the
 co-simulated logic has no gate delays. The gates are constrained for 20 ns.
 
 The planted fault tests/faults/counter_wraps.patch lets the counter wrap
-past 255. On a patched copy of commit f270fe4 the logic bench gave
-failures = 3 (saturate read 44, stuck_low 126, stuck_high 67), against 0
+past 255. On a patched copy of commit 60981b8 the logic bench gave
+failures = 3 (saturate read 44, stuck_low 128, stuck_high 71), against 0
 without it.
