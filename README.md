@@ -209,9 +209,11 @@ equal wiring.
 
 ## 4. Using the project
 
-The project needs the `signoff` command, ngspice 45 with the PDK's OSDI models,
-the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) with its KLayout
-PCell library, Python 3.11 or newer and GNU make. `signoff` is the project's
+The project needs the `signoff` command, ngspice 45 with the PDK's OSDI models
+and its XSPICE code models (d_cosim with Icarus), the IHP SG13G2 PDK under
+`$PDK_ROOT` (default `/opt/pdk`) with its KLayout PCell library, Verilator 5,
+Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 or newer and GNU make. `signoff` is the project's
 sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every failing item is on the pending list in
 `signoff/pending`.
@@ -230,6 +232,9 @@ The other targets are listed in the table below.
 |---|---|
 | `make layout` | writes the detector's GDS to `build/layout/pd.gds` with `layout/pd.py` |
 | `make layout-png` | draws `doc/pd_layout.png` from that GDS with `layout/plot_layout.py` |
+| `make model` | builds the real-number model with Verilator into `build/model/wavcdr_model` |
+| `make noise` | runs the ring's random-jitter estimate (`benches/noise.sp`) at every corner; no row reads it, so `signoff run` leaves it out |
+| `make datasheet RUN=... RUN_NAME=...` | regenerates `doc/datasheet.rst` and its curves from one signoff run with `doc/datasheet.py` and `doc/curves.py` |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI; its results are in `doc/crossings.rst` |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` with ngspice |
 
