@@ -31,6 +31,9 @@ PULSE_WIDTH = 0.5e-9
 PULSE_EDGE = 20e-12
 PULSE_HEIGHT = 0.02
 PULSE_OBSERVE = 20e-9
+DRIFT_STOP = 80e-9         # the reference run goes on to follow the ring's drift after its enable
+DRIFT_WINDOW = 4e-9
+DRIFT_STEP = 2e-9
 STAGES = ("r1", "r2", "r3", "r4")
 
 # lags of the ring's pulse response, searched on grids
@@ -43,9 +46,9 @@ FIT_TOLERANCE = 0.1        # rms misfit as a share of the peak advance
 
 def ring_netlist(corner):
     high, low = corner.vdd, corner.vdd - MCML_SWING
-    corners = [(0.0, "level"), (PULSE_START, "level"), (PULSE_START + PULSE_EDGE, "level + height"),
-               (PULSE_START + PULSE_WIDTH, "level + height"), (PULSE_START + PULSE_WIDTH + PULSE_EDGE, "level")]
-    control = " ".join(f"{t * 1e12:.3f}p {{{value}}}" for t, value in corners)
+    points = [(0.0, "level"), (PULSE_START, "level"), (PULSE_START + PULSE_EDGE, "level + height"),
+              (PULSE_START + PULSE_WIDTH, "level + height"), (PULSE_START + PULSE_WIDTH + PULSE_EDGE, "level")]
+    control = " ".join(f"{t * 1e12:.3f}p {{{value}}}" for t, value in points)
     return "\n".join([
         ".param level=0.5 height=0",
         bench.supply(corner),
@@ -105,9 +108,8 @@ def ring_pulse(corner, level):
     nodes = [f"xvco.{stage}{side}" for stage in STAGES for side in "pn"]
     names = ["ckp", "ckn", "vctrl"] + [f"{stage}{side}" for stage in STAGES for side in "pn"]
     vectors = "v(ckp) v(ckn) v(vctrl) " + " ".join(f"v({node})" for node in nodes)
-    stop = PULSE_START + PULSE_OBSERVE
     steps = ["save ckp ckn vctrl " + " ".join(nodes), f"alterparam level={level:.5f}", "reset"]
-    for label, height in (("reference", 0.0), ("pulsed", PULSE_HEIGHT)):
+    for label, height, stop in (("reference", 0.0, DRIFT_STOP), ("pulsed", PULSE_HEIGHT, PULSE_START + PULSE_OBSERVE)):
         steps += [f"alterparam height={height}", "reset", f"tran 5p {stop:.4g} 0 20p",
                   f"wrdata ring_{label}.txt {vectors}"]
     folder = bench.run(corner, "ring_pulse", ring_netlist(corner), "\n".join(steps))
@@ -121,7 +123,27 @@ def ring_pulse(corner, level):
     grid = np.arange(after, times[-1], FIT_STEP)
     step = np.interp(grid, pulsed["time"], pulsed["vctrl"]) - np.interp(grid, reference["time"], reference["vctrl"])
     return {"vctrl": vctrl, "frequency": frequency, "times": times, "advance": advance,
-            "grid": grid, "step": step, "clock": ring_clock(reference)}
+            "grid": grid, "step": step, "clock": ring_clock(reference),
+            "drift": ring_drift(reference, frequency)}
+
+
+def ring_drift(wave, settled):
+    """Ring frequency against time since its enable, as a share of the settled frequency.
+
+    Each point is the mean frequency over DRIFT_WINDOW around its time.
+    """
+    rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
+    centres = np.arange(RING_EN + DRIFT_WINDOW, wave["time"][-1] - DRIFT_WINDOW / 2 + 1e-15, DRIFT_STEP)
+    points = []
+    for centre in centres:
+        inside = rises[(rises >= centre - DRIFT_WINDOW / 2) & (rises <= centre + DRIFT_WINDOW / 2)]
+        if inside.size < 3:
+            raise MeasurementError(f"only {inside.size} ring edges around {centre * 1e9:.1f} ns")
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        points.append((centre - RING_EN, frequency / settled - 1))
+    if len(points) < 2:
+        raise MeasurementError("the reference run is too short to follow the ring's drift")
+    return points
 
 
 def lag_response(grid, signal, lag):
@@ -414,28 +436,33 @@ def characterise(corner):
     if np.any(np.diff(voltages) < 5e-3):
         keep = np.concatenate([[True], np.diff(voltages) >= 5e-3])
         voltages, frequencies = voltages[keep], frequencies[keep]
-    if np.any(np.diff(frequencies) <= 0):
-        raise MeasurementError("the ring frequency does not rise with the control voltage")
     model_run.add_table(params, "ring", "v", "f", voltages, frequencies)
     ring = model_run.Curve(voltages, frequencies)
     lock = ring.inverse(1 / UI)
     kvco = ring.slope(pulse["vctrl"])
+    if kvco <= 0:
+        raise MeasurementError(f"the ring frequency does not rise with the control voltage at {lock:.3f} V")
     note(f"ring: lock point {lock:.4f} V, KVCO {kvco / 1e9:.3f} GHz/V there")
 
     # ring dynamics
     fit = fit_ring_response(pulse["times"], pulse["advance"], pulse["grid"], pulse["step"], PULSE_START)
     gains = fit["gains"] * pulse["frequency"]
+    total = float(np.sum(gains))
+    if total <= 0:
+        raise MeasurementError(f"the ring's pulse response settles the wrong way ({total / 1e9:.2f} GHz/V)")
     params["ring_delay_s"] = fit["delay"]
-    params["ring_share_now"] = gains[0] / kvco
-    for k in range(2):
-        params[f"ring_lag_share_{k}"] = gains[k + 1] / kvco
+    params["ring_gain"] = total / kvco
+    params["ring_gain_v"] = pulse["vctrl"]
+    params["ring_share_now"] = gains[0] / total
+    for k in range(3):
+        params[f"ring_lag_share_{k}"] = gains[k + 1] / total
         params[f"ring_lag_s_{k}"] = fit["lags"][k]
-    params["ring_lag_share_2"] = 1 - params["ring_share_now"] - params["ring_lag_share_0"] - params["ring_lag_share_1"]
-    params["ring_lag_s_2"] = fit["lags"][2]
     note(f"ring pulse: dead time {fit['delay'] * 1e12:.0f} ps, gains {', '.join(f'{g / 1e9:.2f}' for g in gains)} "
          f"GHz/V, lags {', '.join(f'{t * 1e9:.2f}' for t in fit['lags'])} ns, misfit "
          f"{fit['rms'] * 1e12:.2f} ps rms of {fit['peak'] * 1e12:.1f} ps")
-    params["record_kvco_pulse_hz_per_v"] = float(np.sum(gains))
+    drift = pulse["drift"]
+    model_run.add_table(params, "ring_drift", "t", "f", [p[0] for p in drift], [p[1] for p in drift])
+    note("ring drift after enable: " + ", ".join(f"{f * 100:+.2f} % at {t * 1e9:.0f} ns" for t, f in drift[::4]))
     params["record_ring_fit_rms_s"] = fit["rms"]
 
     # detector decision and resolution at the lock point

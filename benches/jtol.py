@@ -5,8 +5,6 @@
 import math
 import sys
 
-import numpy as np
-
 import cdr_bench as bench
 import model_run
 from cdr_bench import UI, BenchError, Corner, MeasurementError, note, report
@@ -131,7 +129,7 @@ def model_figures(params):
     return {
         "d_model_pct": model_run.proportional_step(params, point) * 100,
         "kvco_ghz_per_v": model_run.ring_curve(params).slope(point) / 1e9,
-        "kvco_pulse_ghz_per_v": params["record_kvco_pulse_hz_per_v"] / 1e9,
+        "kvco_pulse_ghz_per_v": model_run.ring_gain(params) / 1e9,
         "vctrl_lock_v": point,
         "q_up_fc": float(up) * 1e15,
         "q_down_fc": float(down) * 1e15,

@@ -124,12 +124,13 @@ class Curve:
         return float((self(xq + delta) - self(xq - delta)) / (2 * delta))
 
     def inverse(self, target, steps=60):
-        """x at which a rising curve reaches target, by bisection over the points."""
-        if np.any(np.diff(self.y) <= 0):
-            raise ModelError("the curve does not rise, so it has no inverse")
-        if not self.y[0] <= target <= self.y[-1]:
-            raise ModelError(f"{target:.6g} is outside the curve's {self.y[0]:.6g} to {self.y[-1]:.6g}")
-        low, high = self.x[0], self.x[-1]
+        """x at which the curve first rises through target, by bisection within that interval."""
+        for i in range(self.x.size - 1):
+            if self.y[i] <= target <= self.y[i + 1] and self.y[i + 1] > self.y[i]:
+                low, high = self.x[i], self.x[i + 1]
+                break
+        else:
+            raise ModelError(f"the curve does not rise through {target:.6g} between its points")
         for _ in range(steps):
             middle = 0.5 * (low + high)
             if self(middle) < target:
@@ -148,12 +149,19 @@ def start_vctrl(params, frequency_offset):
     return ring_curve(params).inverse((1 + frequency_offset) / UI)
 
 
+def ring_gain(params):
+    """The ring's small-signal gain in Hz/V at the point where its pulse response was taken."""
+    point = params.get("ring_gain_v", 0.0)
+    return ring_curve(params).slope(point) * params.get("ring_gain", 1.0)
+
+
 def proportional_step(params, vctrl):
     """d: the ring's step for the weaker full pulse through R1, as a share of its rate."""
     ring = ring_curve(params)
     charge = min(float(Curve(*table(params, "pump", "v", "up_c"))(vctrl)),
                  float(Curve(*table(params, "pump", "v", "down_c"))(vctrl)))
-    return ring.slope(vctrl) * charge / (0.5 * UI) * params["filter_r1_ohm"] / float(ring(vctrl))
+    gain = ring.slope(vctrl) * params.get("ring_gain", 1.0)
+    return gain * charge / (0.5 * UI) * params["filter_r1_ohm"] / float(ring(vctrl))
 
 
 # ----------------------------------------------------------------------
@@ -239,6 +247,7 @@ def run_params(params, start, length_ui, jitter=None, errors_after_ui=None, step
         "bit_index": int(start["bit_index"]),
         "frequency_offset": start["frequency_offset"],
         "vctrl_v": vctrl,
+        "ring_age_s": -1.0 if start.get("ring_age_s") is None else start["ring_age_s"],
         "sj_uipp": amplitude,
         "sj_hz": frequency,
     })
@@ -251,7 +260,9 @@ def simulate(folder, params, start, length_ui, jitter=None, name="model", errors
 
     start holds clock_rise_s, data_start_s, bit_index, frequency_offset and
     vctrl_v (None for the voltage at which the swept ring runs at the
-    offset), all relative to release. jitter is (UIpp, Hz) of sinusoidal
+    offset), all relative to release, and may hold ring_age_s, the time
+    from the ring's enable to release, after which the ring follows the
+    rest of its characterised drift. jitter is (UIpp, Hz) of sinusoidal
     jitter on the data, and errors_after_ui starts the retimed-bit count.
     Without clock the edges are counted but not written or returned.
     """

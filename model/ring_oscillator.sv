@@ -13,8 +13,10 @@ module ring_oscillator (
 
   localparam int LAGS = 3;
 
-  Curve rate;
-  real  shift;
+  Curve rate, drift;
+  real  gain, gain_point;
+  real  shift, start_rate, age, drift_start;
+  bit   drifting;
   real  share_now;
   real  lag_share[LAGS], lag_time[LAGS], lag_state[LAGS];
   real  phase, target;
@@ -26,16 +28,23 @@ module ring_oscillator (
   // ----------------------------------------------------------------------
   // A share of vctrl acts at once through the load-gate fast path and the
   // rest through first-order lags, some of which may be negative; the
-  // shares add up to one, so the ring settles on its swept curve.
-  function automatic real control();
-    real sum = share_now * vctrl;
+  // shares add up to one. The swept curve is stretched about the lock
+  // point by gain, so that its slope there is that of the pulse response:
+  // the sweep reads each level while the ring still drifts after its
+  // enable, and the pulse response is taken against a run that drifts
+  // alike.
+  function automatic real control(real now);
+    real sum = share_now * now;
     for (int k = 0; k < LAGS; k++) sum += lag_share[k] * lag_state[k];
-    return sum;
+    return gain_point + gain * (sum - gain_point);
   endfunction
 
-  // cycles per ps
+  // cycles per ps; after its enable the ring drifts as its bias settles,
+  // so a run that starts age after the enable follows the rest of the drift
   function automatic real frequency();
-    return (rate.at(control()) + shift) * 1e-12;
+    real hertz = rate.at(control(vctrl)) + shift;
+    if (drifting) hertz += start_rate * (drift.at(age + $realtime * 1e-12) - drift_start);
+    return hertz * 1e-12;
   endfunction
 
   // ----------------------------------------------------------------------
@@ -62,8 +71,16 @@ module ring_oscillator (
   endtask
 
   initial begin
-    real start_rate, clock_rise;
+    real clock_rise;
     rate       = new("ring", "v", "f");
+    gain       = param_or("ring_gain", 1.0);
+    gain_point = param_or("ring_gain_v", 0.0);
+    age        = param_or("ring_age_s", -1.0);
+    drifting   = age >= 0.0 && param_or("ring_drift_points", 0.0) >= 2.0;
+    if (drifting) begin
+      drift       = new("ring_drift", "t", "f");
+      drift_start = drift.at(age);
+    end
     share_now  = param("ring_share_now");
     for (int k = 0; k < LAGS; k++) begin
       lag_share[k] = param_or($sformatf("ring_lag_share_%0d", k), 0.0);
@@ -73,7 +90,7 @@ module ring_oscillator (
     last_vctrl = param("vctrl_v");
     for (int k = 0; k < LAGS; k++) lag_state[k] = last_vctrl;
     start_rate = (1.0 + param("frequency_offset")) / param("ui_s");
-    shift      = start_rate - rate.at(last_vctrl);
+    shift      = start_rate - rate.at(control(last_vctrl));
     clock_rise = param("clock_rise_s") * 1e12;
     last_rate  = start_rate * 1e-12;
     rate_slope = 0.0;

@@ -177,3 +177,17 @@ def test_ring_clock_needs_a_whole_period():
     wave = {"time": time, "ckp": np.full_like(time, 1.1), "ckn": np.full_like(time, 1.0)}
     with pytest.raises(MeasurementError):
         characterise.ring_clock(wave)
+
+
+def test_ring_drift_follows_a_settling_ring():
+    # 2 % fast at the enable, settling with 10 ns; the settled rate is 1 GHz
+    time = np.arange(0.0, 60e-9, 2e-12)
+    since = np.clip(time - characterise.RING_EN, 0.0, None)
+    cycles = 1e9 * (since + 0.02 * 10e-9 * (1 - np.exp(-since / 10e-9)))
+    wave = {"time": time, "ckp": 0.1 * np.sin(2 * np.pi * cycles), "ckn": -0.1 * np.sin(2 * np.pi * cycles)}
+    points = characterise.ring_drift(wave, 1e9)
+    times = np.array([t for t, _ in points])
+    shares = np.array([f for _, f in points])
+    assert times[0] == pytest.approx(characterise.DRIFT_WINDOW)
+    expected = 0.02 * np.exp(-times / 10e-9)
+    assert np.max(np.abs(shares - expected)) < 1e-3

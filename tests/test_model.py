@@ -50,17 +50,22 @@ def test_phase_moves_to_lock_from_either_side(params, tmp_path, late):
     assert acquired["lock_ui"] < 60
 
 
-def test_each_early_transition_moves_the_phase_by_half_d(params, tmp_path):
+@pytest.mark.parametrize("gain", [1.0, 2.0])
+def test_each_early_transition_moves_the_phase_by_half_d(params, tmp_path, gain):
     # transitions a quarter UI ahead of the rising edges, so each gives
-    # one full up pulse of half a UI at d
-    result = model_run.simulate(tmp_path, params, start(0.25), 40, name="steps")
+    # one full up pulse of half a UI at d, times the ring's gain about
+    # its lock point
+    stretched = dict(params, ring_gain=gain, ring_gain_v=0.48)
+    result = model_run.simulate(tmp_path, stretched, start(0.25), 40, name="steps")
     phase = phase_ui(result["clock_rise"], UI, result["data_start"])
     bits = prbs7(BIT_INDEX + 40)[BIT_INDEX:]
     first, last = 1, 15
     # edge k decides transition k, between data bits k - 1 and k
     pulses = int(np.count_nonzero(bits[first:last] != bits[first - 1:last - 1]))
     assert pulses >= 5
-    assert phase[first] - phase[last] == pytest.approx(pulses * D / 2, rel=0.03)
+    # the pulse lasts one half period of the faster ring, 0.5 UI / (1 + d)
+    step = gain * D
+    assert phase[first] - phase[last] == pytest.approx(pulses * step / (1 + step) / 2, rel=0.02)
 
 
 def test_offset_within_d_over_4_locks_and_above_does_not(params, tmp_path):
@@ -93,6 +98,24 @@ def test_step_size_moves_no_edge_by_a_tenth_of_a_ps(params, tmp_path):
     far = int(np.argmax(phase < 0.1))
     assert far > 10
     assert np.max(np.abs(coarse["clock_rise"][:far] - fine["clock_rise"][:far])) < 0.1e-12
+
+
+def test_ring_follows_its_drift_from_its_age(params, tmp_path):
+    # pulses too small to matter, and a drift of -1 % from 100 ns to 200 ns
+    # after the enable; released at 100 ns, the ring ends 1 % slower
+    quiet = dict(params)
+    for name in params:
+        if name.startswith(("pump_up_c_", "pump_down_c_")):
+            quiet[name] = 1e-21
+    model_run.add_table(quiet, "ring_drift", "t", "f", [0.0, 100e-9, 200e-9], [0.0, 0.0, -0.01])
+    begin = dict(start(0.3), ring_age_s=100e-9)
+    result = model_run.simulate(tmp_path, quiet, begin, 300, name="drift")
+    periods = np.diff(result["clock_rise"])
+    assert np.mean(periods[:20]) == pytest.approx(UI, rel=1e-4)
+    assert np.mean(periods[-50:]) == pytest.approx(UI / 0.99, rel=1e-4)
+    # without an age the ring keeps its start rate
+    steady = model_run.simulate(tmp_path, quiet, start(0.3), 300, name="steady")
+    assert np.mean(np.diff(steady["clock_rise"])[-50:]) == pytest.approx(UI, rel=1e-4)
 
 
 def test_missing_parameter_stops_the_model(params, tmp_path):

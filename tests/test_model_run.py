@@ -57,7 +57,15 @@ def test_curve_refuses_bad_points_and_targets():
     with pytest.raises(ModelError):
         Curve([0.3, 0.6, 0.9], [1.0, 2.0, 3.0]).inverse(3.5)
     with pytest.raises(ModelError):
-        Curve([0.3, 0.6, 0.9], [1.0, 3.0, 2.0]).inverse(1.5)
+        Curve([0.3, 0.6, 0.9], [3.0, 2.0, 1.0]).inverse(1.5)
+
+
+def test_curve_inverse_below_a_flat_top():
+    # a ring that stops rising, or falls a little, above its lock point
+    curve = Curve([0.3, 0.42, 0.54, 0.66, 0.78], [0.53e9, 1.04e9, 1.86e9, 3.63e9, 3.62e9])
+    point = curve.inverse(1e9)
+    assert 0.3 < point < 0.42
+    assert float(curve(point)) == pytest.approx(1e9, rel=1e-9)
 
 
 # ----------------------------------------------------------------------
