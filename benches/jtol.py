@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------
 # jtol.py  model jitter tolerance and lock with the corner's blocks
 # ----------------------------------------------------------------------
+import itertools
 import math
 import sys
 
@@ -60,7 +61,7 @@ def error_count(corner, params, amplitude, frequency, bits, name):
 
 def largest_passing(corner, params, frequency, bits, tag):
     """Largest amplitude in UIpp with no error, and whether a failing amplitude bounds it."""
-    runs = iter(range(1000))
+    runs = itertools.count()
 
     def passes(amplitude):
         errors = error_count(corner, params, amplitude, frequency, bits, f"{tag}_{next(runs)}")
@@ -99,9 +100,10 @@ def largest_passing(corner, params, frequency, bits, tag):
 def worst_lock(corner, params):
     """Worst lock time over start phases across one UI and both signs of the rate offset.
 
-    A start that does not lock counts as the whole run.
+    A start that does not lock counts as the whole run, and the number of
+    such starts is returned too.
     """
-    worst = 0.0
+    worst, unlocked = 0.0, 0
     for sign in (-1, 1):
         for phase in range(LOCK_PHASES):
             data_start = CLOCK_RISE + phase / LOCK_PHASES * UI
@@ -113,8 +115,9 @@ def worst_lock(corner, params):
             except NotLocked as failure:
                 note(f"lock: {name} does not lock ({failure}), counted as {LOCK_RUN_UI} UI")
                 acquired = float(LOCK_RUN_UI)
+                unlocked += 1
             worst = max(worst, acquired)
-    return worst
+    return worst, unlocked
 
 
 # ----------------------------------------------------------------------
@@ -153,6 +156,7 @@ def curve_bits(frequency):
 def main():
     corner = Corner()
     params = characterise(corner)
+    report("characterise_cpu_s", bench.cpu_seconds())
     for name, value in model_figures(params).items():
         report(name, value)
 
@@ -160,7 +164,9 @@ def main():
     errors = error_count(corner, params, ROW_AMPLITUDE, ROW_FREQUENCY, ROW_BITS, "row")
     report("errors", errors)
 
-    report("worst_lock_ui", worst_lock(corner, params))
+    worst, unlocked = worst_lock(corner, params)
+    report("worst_lock_ui", worst)
+    report("unlocked_starts", unlocked)
 
     # tolerance curve, the 1 MHz point over the row's bits
     curve = []
