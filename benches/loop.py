@@ -20,6 +20,7 @@ from measure.prbs import prbs7
 RATE_OFFSET = -0.002       # ring below the data rate at release
 AFTER_RELEASE_UI = 460
 LOCK_WINDOW_UI = 50
+RELEASE_PERIODS = 3        # ring periods that give its rate at release
 
 
 def measure_run(corner, wave, bits, data_start):
@@ -96,8 +97,15 @@ def main():
     params = characterise.characterise(corner)
     rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
     state = release_state(rises, UI, trim["data_start"], RELEASE)
-    state["frequency_offset"] = trim["free_offset"]
+    # The ring still drifts after its enable, so its rate at release comes
+    # from its last periods and the model follows the rest of the drift.
+    before = rises[rises < RELEASE][-(RELEASE_PERIODS + 1):]
+    if before.size < RELEASE_PERIODS + 1:
+        raise MeasurementError("too few ring edges before release")
+    state["frequency_offset"] = RELEASE_PERIODS / (before[-1] - before[0]) * UI - 1
+    state["ring_age_s"] = RELEASE - bench.EN_RISE
     state["vctrl_v"] = float(np.interp(RELEASE, wave["time"], wave["vctrl"]))
+    report("release_offset_pct", state["frequency_offset"] * 100)
     model = model_run.simulate(corner.folder, params, state, AFTER_RELEASE_UI)
     try:
         model_lock = lock(model["clock_rise"], UI, model["data_start"], 0.0)["lock_ui"]

@@ -316,9 +316,11 @@ filter are listed below.
      - The 25 uA pulse went into a node held by the force switch and the
        200 ohm tester source, so most of it never reached C1, and the line
        fitted to the integral path was taken from a node still settling.
-     - The pulse run was taken out of the vco bench. The model's ring
-       characterisation measures the immediate share and lag from a
-       pulse at the converter's input with the loop filter in place.
+     - The pulse run was taken out of the vco bench. The model's block
+       runs (benches/characterise.py) take the ring's phase response to a
+       control-voltage pulse driven through 100 ohm into the converter's
+       input, with no filter, and fit a dead time, an immediate share and
+       three lags to it.
 
 4. Charge pump
 ==============

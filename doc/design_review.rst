@@ -132,8 +132,10 @@ the design answers it.
        through Cff), and the replica loop keeps the DC swing. It makes 39 to
        84 % of a control step immediate over the corners, so the case is
        answered in part and the rest stays open.
-     - vco bench pulse_response_pct and pulse_lag_ps; loop jitter row;
-       signoff/pending (fast_path).
+     - The ring's control-pulse response in the model's block runs
+       (benches/characterise.py: dead time, immediate share and lags), the
+       loop bench's loop_delay_ui and the loop jitter row. The vco bench's
+       own pulse figures were withdrawn (design notes, section 3).
 
 3. Review after the first whole loop
 ====================================

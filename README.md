@@ -256,15 +256,18 @@ CI ran eight jobs on eight cores, read from the run folders' file times.
 
 | Bench | Kind | What it does | Figures | CPU at tt |
 |---|---|---|---|---|
-| loop | command | trim through the test path, ring from rest, loop released at 30 ns, 460 UI of PRBS7 from a 0.2 % rate offset and a fixed data start; then one up and one down pulse through the whole macro against a run with no transition, and the control node's admittance | lock_ui, lock_errors, retime_errors, jitter_pp_ps, power_mw, d_pct, loop_delay_ui, r1c1_ui, r1c2_ui; records d_up_pct, d_down_pct, q_up_fc, q_down_fc, phase_step_up_pct, phase_step_down_pct, r1_ohm, vctrl_lock_v, start_phase_ui, kvco_ghz_per_v, free_offset_pct | 1655 s |
+| loop | command | trim through the test path, ring from rest, loop released at 30 ns, 460 UI of PRBS7 from a 0.2 % rate offset and a fixed data start, with lane_test co-simulated on clk_q and data_q and its counter scanned out at the end; then one up and one down pulse through the whole macro against a run with no transition, and the control node's admittance; then the block runs of the model at the corner and the model from the state at release | lock_ui, lock_errors, retime_errors, jitter_pp_ps, power_mw, lane_errors, model_lock_error_pct, d_pct, loop_delay_ui, r1c1_ui, r1c2_ui; records model_lock_ui, release_offset_pct, d_up_pct, d_down_pct, q_up_fc, q_down_fc, phase_step_up_pct, phase_step_down_pct, r1_ohm, vctrl_lock_v, start_phase_ui, kvco_ghz_per_v, free_offset_pct | 1655 s |
 | ripple | command | near-locked start, 30 mVpp 50 MHz ripple with 1 ns edges through the bond wire, 250 UI | jitter_pp_ps; record die_ripple_mv | 772 s |
 | spo | command | near-locked start with fixed-seed mismatch (8 samples), sampling edge against the eye centre at the retiming flip-flop, plus that flip-flop's own decision point from two open-loop runs on the same sample | offset_ui; records edge_offset_ui, flip_flop_offset_ps | 1078 s a sample |
-| vco | deck | control node forced through the test path to 0.3 V and vdd - 0.3 V, lock point estimated, ring from rest; at the lock point a supply 30 mV higher, a 40 mV supply step with a 1 ns edge and a 0.5 ns control pulse, each against an undisturbed run | fmin_ghz, fmax_ghz, step_phase_ps, step_peak_pct, tail_v; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv, pulse_response_pct, pulse_lag_ps | 402 s |
+| vco | deck | control node forced through the test path to 0.3 V and vdd - 0.3 V, lock point estimated, ring from rest; at the lock point a supply 30 mV higher and a 40 mV supply step with a 1 ns edge, each against an undisturbed run | fmin_ghz, fmax_ghz, step_phase_ps, step_peak_pct, tail_v; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv | 402 s |
 | pump | deck | single half-period pulses through the detector's AND gates and output buffers at 0.3 V, mid-window and vdd - 0.3 V, charge against a neither run; static leakage and dummy tracking | charge_mismatch_pct, charge_error_pct, leak_pct, buffer_offset_mv; records q_up_fc, q_down_fc, ip_ua, delay_ps | 116 s |
 | pd | deck | extracted detector with its bias and loads, decision point by bisection, data edges 10 ps early and late | errors_10ps; records offset_ps, swing_v, clock_to_up_ps, clock_to_down_ps | 276 s |
 | stab | deck | loop gain of the MCML bias loop, the ring bias loop and the pump's dummy buffer over the window | mcml_pm_deg, ring_pm_deg, pump_pm_deg | 40 s |
 | start | deck | supply ramps of 10 ns and 100 us with en low | settle_us | 44 s |
-| qrate | deck | data_q against clk_q falling, pattern check, MCML-to-CMOS duty cycle and a 40 mV supply step | dq_min_ns, dq_max_ns, pattern_errors, m2c_duty_pct, m2c_supply_ps | 201 s |
+| qrate | deck | data_q against clk_q falling, pattern check, MCML-to-CMOS duty cycle and a 40 mV supply step | dq_min_ns, dq_max_ns, pattern_errors, m2c_duty_pct, m2c_supply_ps |
+| jtol | command | block runs of the model at the corner (forced ring sweep and control pulse, extracted detector and pump clocked by the ring's own waveform), then the model: 0.5 UIpp sinusoidal jitter at 1 MHz over 32768 bits after lock, 32 starts (16 phases, both signs of a 0.2 % offset), the largest tolerated amplitude at 1 MHz and a tolerance curve | errors; records worst_lock_ui, sj_max_uipp, d_model_pct |
+| logic | command, no corners | Verilator bench of lane_test on the model's clk_q and data_q (clean lane, one error, 300 errors, stuck low and high, scan against counter, div64_out), Icarus reset test | failures, reset_x |
+| flow | command, no corners | stock OpenROAD flow of lane_test at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | 201 s |
 
 The whole-loop benches (`benches/loop.py`, `ripple.py`, `spo.py`) share
 `benches/cdr_bench.py`. They find the control voltage through the test path
@@ -303,6 +306,8 @@ The planted faults are listed in the table below. Each is a patch in
 |---|---|---|---|
 | sampler_same_edge.patch | wavcdr.toml | the retiming flip-flop clocked on the sampler's rising edge | detector row on the extracted detector |
 | open_clock_source.patch | pd.toml | one clock-pair half's source left without its via in the layout | LVS |
+| up_source_tenth.patch | wavcdr.toml | the pump's up source drawn 0.4 um wide in place of 4 um, which the model takes from the pump's block run | jtol row (the model) |
+| counter_wraps.patch | wavcdr.toml | lane_test's error counter wraps in place of saturating | logic bench |
 
 The last CI run, `.ci/run` on a clean clone of commit 87e92fc with the
 locked files beside it, took 3447 s of wall time on 8 cores against an aim of
@@ -313,9 +318,12 @@ it change the documents, the pending reasons, the spo decision rule above,
 and the whole-loop benches' netlist builder, whose decks were checked to be
 the same text as before.
 
-The model, the lane logic, the jitter-tolerance and model-agreement rows and
-the logic rows are not built yet, and no bench for them was run; they stand in
-`signoff/pending` with the other unmet rows.
+The real-number model (`model/`, described in `model/README.rst`) takes its
+parameters from block runs at the same corner in `benches/characterise.py`,
+which the jtol and loop benches each run for themselves. The lane logic
+(`rtl/lane_test.sv`, described in `doc/lane_test.rst`) is checked by the
+logic bench, co-simulated in the loop bench and put through the stock flow by
+the flow bench.
 
 ## 6. Documents
 
