@@ -32,6 +32,13 @@ from results import CORNERS, limit_text, meets, rows_of  # noqa: E402
 CONFIG = "signoff/wavcdr.toml"
 PENDING = ROOT / "signoff" / "pending"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# Rows whose figure the model makes. signoff names them after the netlist
+# of the block runs that feed the model.
+MODEL_ROWS = {
+    "jtol": "model",
+    "model_lock": "model against schematic",
+}
 PLACEHOLDER = re.compile(r"\{\{\s*(\w+)((?:\s+[^\s{}]+)*)\s*\}\}")
 
 
@@ -216,6 +223,8 @@ class Sheet:
                 names.update(found[1])
             elif "(" in self.cell(row, corner):
                 names.add("not recorded")
+        if row["name"] in MODEL_ROWS and names - {"not recorded"}:
+            return MODEL_ROWS[row["name"]]
         return ", ".join(sorted(names)) or "none"
 
     def missed(self, row):

@@ -101,6 +101,7 @@ def test_cells_mark_unmet_and_missing(sheet):
     assert sheet.cell(jtol, "tt") == "no figure"
     assert sheet.sources(jitter) == "extracted, schematic"
     assert sheet.sources(jtol) == "none"
+    assert sheet.sources(fmax) != "model"
 
 
 @pytest.mark.parametrize("order", [1, -1])
