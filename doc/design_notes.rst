@@ -658,3 +658,74 @@ while drawing and extracting it are listed below.
        and ff_cold; clock to up is 383, 459, 411 and 331 ps. The block
        grows from 8121 to 9933 um2, with an empty stretch in the lower row
        under the clock buffers.
+
+7. Model and lane logic
+=======================
+
+The failures met while building the real-number model, its block runs and
+the lane logic are listed below. The model's figures come from the jtol
+bench (``signoff sim``, all four corners) and from the loop runs of the
+clean-clone CI run of commit 87e92fc replayed in the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - One immediate share and one lag did not fit the ring's response to a
+       control pulse.
+     - The response rises after a dead time, falls back by about half and
+       recovers over about 8 ns, through the replica bias loop.
+     - The model takes a dead time of 225 to 575 ps, an immediate share and
+       three lags, some negative; the fit misses by 0.2 to 0.6 ps rms of a
+       21 to 28 ps response.
+   * - The detector's decision point with the pd bench's 0.3 V, 40 to
+       60 ps clock edges lay 28 ps from the one that the ring's own clock
+       gives (-60 against -31 ps at tt).
+     - In the loop ckp and ckn carry about 0.27 V differential with 230 ps
+       from 20 to 80 % at every corner, and the detector's clock buffers
+       resolve later on that slope.
+     - The block runs of the model clock the extracted detector with the
+       ring's own waveform (its first four harmonics). The pd and pump
+       benches keep their sharper clock; their offset_ps is not used by the
+       model.
+   * - The model locked 41 % early against the transistors at tt when it
+       started at the trimmed 0.2 % rate offset.
+     - The ring still drifts after its enable: at release it runs 0.28 %
+       (tt) and 0.54 % (ff_cold) below the data rate, not 0.20 %.
+     - The loop bench gives the model the ring's rate over its last three
+       periods before release and the ring's age, and the model follows
+       the drift table of its own block run. Lock then agrees within 1 %
+       at tt and 19 % at ss_cold, and is 36 % late at ff_cold; without the
+       drift ff_cold agrees within 2 % and tt misses by 38 %. The row
+       stays open (signoff/pending).
+   * - The up source drawn at half width still passed the jtol row.
+     - 0.5 UIpp at 1 MHz asks for a tracking slope of 0.16 %, about half
+       of the loop's slew capacity d/4.
+     - The planted pump fault draws the up source at a tenth of its width;
+       the model then misses the row at ss_hot, ss_cold and ff_cold
+       (16480 to 20670 errors) and passes at tt, where it tolerates
+       0.59 UIpp.
+   * - A checker left out of step by the loop's acquisition kept counting
+       for up to 500 ns after chk_en rose.
+     - A checker out of step sees mismatches that form another PRBS7
+       shift, and a reload waits for four errors in a row.
+     - The checker starts a fresh load of seven bits when chk_en rises.
+   * - The co-simulated scan read every bit one place late.
+     - d_cosim's own output delay defaults to 1 ns, half of the 2 ns scan
+       period.
+     - The d_cosim model sets delay=1e-12.
+
+Found in the block runs and not yet answered:
+
+- The ring has a second mode near 3.6 GHz, from vctrl 0.66 V up at ff_cold
+  and after a control step from 0.8 to 0.9 V at tt. The vco bench's fmax of
+  3.60 GHz at ff_cold is that mode.
+- At ff_cold the pulse charges that the loop bench takes from the control
+  node's step (7.3 fC up, 4.7 fC down) are more than twice those of a pulse
+  through the detector clocked by the ring's waveform (2.8 and 2.7 fC), so
+  d_pct there (4.42 % in the run of commit 87e92fc) may be high.
+- filter_figures leaves the gate of the ring bias's xmfc (4 um by 0.3 um)
+  off the control node's load, so r1c2_ui is slightly low.
