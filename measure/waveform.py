@@ -13,7 +13,8 @@ def read_wrdata(path, names):
     """Read a file written by ngspice 'wrdata' with one vector per name.
 
     wrdata writes a time column before every vector, so a file of n vectors
-    has 2n columns. Returns a dict with 'time' and one array per name.
+    has 2n columns. Returns a dict with 'time' and one array per name. A
+    row that repeats the time of the row before it is dropped.
     """
     path = pathlib.Path(path)
     if not path.exists():
@@ -37,6 +38,9 @@ def read_wrdata(path, names):
     if len(rows) < 2:
         raise MeasurementError(f"{path}: {len(rows)} rows, too short to measure")
     data = np.array(rows)
+    # ngspice can write the last point of a run twice; keep the first of
+    # each run of equal times, and let check_time refuse any step back
+    data = data[np.concatenate([[True], np.diff(data[:, 0]) != 0])]
     result = {"time": data[:, 0]}
     for index, name in enumerate(names):
         result[name] = data[:, 2 * index + 1]

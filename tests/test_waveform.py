@@ -51,6 +51,21 @@ def test_read_wrdata_refuses_reversed_time(tmp_path):
         read_wrdata(tmp_path / "r.txt", ["a"])
 
 
+def test_read_wrdata_drops_a_repeated_last_point(tmp_path):
+    time = np.concatenate([np.linspace(0, 1e-9, 11), [1e-9]])
+    values = np.concatenate([np.arange(11.0), [99.0]])
+    write(tmp_path / "d.txt", time, values)
+    data = read_wrdata(tmp_path / "d.txt", ["a"])
+    assert data["time"].size == 11 and data["a"][-1] == pytest.approx(10.0)
+
+
+def test_read_wrdata_refuses_a_step_back_after_a_repeat(tmp_path):
+    time = np.array([0.0, 1e-9, 1e-9, 0.5e-9, 2e-9])
+    write(tmp_path / "b.txt", time, time)
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "b.txt", ["a"])
+
+
 def test_read_wrdata_refuses_truncated_file(tmp_path):
     (tmp_path / "t.txt").write_text("0 1\n")
     with pytest.raises(MeasurementError):
