@@ -20,7 +20,8 @@ from measure.waveform import read_wrdata  # noqa: E402
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    wave = read_wrdata(sys.argv[1], ["rclk", "rdata", "vdd", "idd", "ckp", "ckn", "vctrl"])
+    wave = read_wrdata(sys.argv[1], ["rclk", "rdata", "vdd", "idd", "ckp", "ckn", "vctrl",
+                                     "scan_clk", "scan_out", "div64_out"])
     time = wave["time"]
     edges = crossings(time, wave["rclk"], float(wave["vdd"][0]) / 2, "rise")
     edges = edges[edges >= cdr_bench.RELEASE]

@@ -20,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from cdr_bench import RELEASE, UI, WAVE_NAMES  # noqa: E402
+from cosim import SAVED as LANE_NETS  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.clock import FINAL_WINDOW_UI, NotLocked, jitter_pp, lock, phase_ui  # noqa: E402
 from measure.edges import crossings  # noqa: E402
@@ -142,12 +143,17 @@ def corner_vdd(folder):
         raise CurveError(f"{path}: supply {found[0]!r} is not a number")
 
 
+def wave_names(folder):
+    """Vectors of a run's main.txt; the loop bench adds the co-simulated lane logic's nets."""
+    return WAVE_NAMES + list(LANE_NETS) if pathlib.Path(folder).parent.name == "loop" else WAVE_NAMES
+
+
 def read_loop(folder):
     """Waveform of a whole-loop run and its rclk rising edges after release."""
     folder = pathlib.Path(folder)
     vdd = corner_vdd(folder)
     try:
-        wave = read_wrdata(folder / "main.txt", WAVE_NAMES)
+        wave = read_wrdata(folder / "main.txt", wave_names(folder))
         edges = crossings(wave["time"], wave["rclk"], vdd / 2, "rise")
     except MeasurementError as failure:
         raise CurveError(str(failure))
