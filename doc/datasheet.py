@@ -38,6 +38,12 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MODEL_ROWS = {
     "jtol": "model",
     "model_lock": "model against schematic",
+    # signoff names the figures of commands without corners "configured"
+    "logic_bench": "register-transfer level",
+    "logic_reset": "register-transfer level",
+    "setup_slack": "routed lane logic",
+    "hold_slack": "routed lane logic",
+    "route_violations": "routed lane logic",
 }
 PLACEHOLDER = re.compile(r"\{\{\s*(\w+)((?:\s+[^\s{}]+)*)\s*\}\}")
 
@@ -70,8 +76,8 @@ def read_values(path):
                 number_value = float(value)
             except ValueError:
                 raise SheetError(f"{path}:{number}: value {value!r} is not a number")
-            if netlist not in ("model", "schematic", "extracted"):
-                raise SheetError(f"{path}:{number}: netlist {netlist!r} is not model, schematic or extracted")
+            if netlist not in ("model", "schematic", "extracted", "configured"):
+                raise SheetError(f"{path}:{number}: netlist {netlist!r} is not model, schematic, extracted or configured")
             values.setdefault(row, {}).setdefault(where, []).append((number_value, netlist))
     return values
 
