@@ -286,7 +286,7 @@ def trim(corner, offset, bits, checks=3, tolerance=0.0002, logic=""):
     part of the loop run, each followed by a step along the swept slope.
     The check runs carry the loop run's co-simulated logic, whose events
     move the integration steps and with them the ring's rate by up to
-    0.13 % (loop bench at tt).
+    0.15 % (loop bench at tt).
     """
     points = sweep(corner, [0.35, 0.5, 0.65], bits)
     target = (1 + offset) / UI

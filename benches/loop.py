@@ -96,13 +96,9 @@ def main():
     # model from the state at release, with this corner's block figures
     params = characterise.characterise(corner)
     rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
-    state = release_state(rises, UI, trim["data_start"], RELEASE)
     # The ring still drifts after its enable, so its rate at release comes
     # from its last periods and the model follows the rest of the drift.
-    before = rises[rises < RELEASE][-(RELEASE_PERIODS + 1):]
-    if before.size < RELEASE_PERIODS + 1:
-        raise MeasurementError("too few ring edges before release")
-    state["frequency_offset"] = RELEASE_PERIODS / (before[-1] - before[0]) * UI - 1
+    state = release_state(rises, UI, trim["data_start"], RELEASE, RELEASE_PERIODS)
     state["ring_age_s"] = RELEASE - bench.EN_RISE
     state["vctrl_v"] = float(np.interp(RELEASE, wave["time"], wave["vctrl"]))
     report("release_offset_pct", state["frequency_offset"] * 100)

@@ -93,22 +93,28 @@ def jitter_pp(edges, ui, reference, window=FINAL_WINDOW_UI):
     return float((phase.max() - phase.min()) * ui)
 
 
-def release_state(edges, ui, data_start, release):
+def release_state(edges, ui, data_start, release, periods=3):
     """Clock and data grid at release, in the frame of the release.
 
     Returns the first rising edge after release, the index of the data bit
     under way at release (bit k lies between transition centres
-    data_start + k ui and data_start + (k + 1) ui) and that bit's start.
+    data_start + k ui and data_start + (k + 1) ui), that bit's start, and
+    the clock's rate offset from 1 / ui over its last periods before
+    release.
     """
     edges = np.asarray(edges, dtype=float)
     after = edges[edges >= release]
     if after.size == 0:
         raise MeasurementError("no clock edge after release")
+    before = edges[edges < release][-(periods + 1):]
+    if before.size < periods + 1:
+        raise MeasurementError(f"fewer than {periods} clock periods before release")
     bit = int(np.floor((release - data_start) / ui))
     if bit < 0:
         raise MeasurementError("the data starts after release")
     return {"clock_rise_s": float(after[0] - release), "bit_index": bit,
-            "data_start_s": float(data_start + bit * ui - release)}
+            "data_start_s": float(data_start + bit * ui - release),
+            "frequency_offset": float(periods / (before[-1] - before[0]) * ui - 1)}
 
 
 def lock_error_pct(model_ui, transistor_ui):

@@ -172,11 +172,20 @@ def test_release_state_of_known_grid():
     assert state["clock_rise_s"] == pytest.approx(0.3e-9)
     assert state["bit_index"] == 29
     assert state["data_start_s"] == pytest.approx(-0.45e-9)
+    assert state["frequency_offset"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_release_rate_of_a_slow_clock_is_negative():
+    edges = np.arange(40) * 1.002e-9 + 0.3e-9
+    state = release_state(edges, UI, 0.55e-9, 30e-9)
+    assert state["frequency_offset"] == pytest.approx(1 / 1.002 - 1, rel=1e-6)
 
 
 def test_release_state_refuses_missing_edges_and_late_data():
     with pytest.raises(MeasurementError):
         release_state(np.array([1e-9, 2e-9]), UI, 0.0, 30e-9)
+    with pytest.raises(MeasurementError):
+        release_state(np.array([29.5e-9, 30.5e-9]), UI, 0.0, 30e-9)
     with pytest.raises(MeasurementError):
         release_state(np.arange(0, 40e-9, UI), UI, 31e-9, 30e-9)
 
