@@ -5,6 +5,7 @@ import os
 import pathlib
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -46,11 +47,16 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.exists():
                 raise BenchError(f"{path} is missing")
+        kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        (self.folder / ".spiceinit").write_text(kit.read_text())
 
-    def preamble(self):
+    def preamble(self, klu=True):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in PARENTS]
-        lines.append(".options method=gear reltol=1e-3")
+        # KLU takes a fifth less CPU than the default solver on the whole
+        # macro with the extracted detector; run() falls back to the
+        # default where KLU finds no operating point
+        lines.append(".options method=gear reltol=1e-3" + (" klu" if klu else ""))
         return "\n".join(lines)
 
 
@@ -62,14 +68,23 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def data_points(bits, start, high, low, edge=EDGE):
-    """Piecewise-linear data waveform, transitions centred at start + n UI."""
+def data_points(bits, start, high, low, edge=EDGE, shift=0.0):
+    """Piecewise-linear data waveform, transitions centred at start + n UI.
+
+    Transitions due at RELEASE or later come shift later, so that the data
+    before release, and with it the forced ring, stays that of the trim's
+    check run while the loop starts at a chosen phase.
+    """
+    if not 0.0 <= shift < UI:
+        raise ValueError(f"data shift {shift * 1e12:.1f} ps is outside one UI")
     level = high if bits[0] else low
     points = [(0.0, level)]
     for index in range(1, len(bits)):
         if bits[index] == bits[index - 1]:
             continue
         centre = start + index * UI
+        if centre >= RELEASE:
+            centre += shift
         new = high if bits[index] else low
         points.append((centre - edge / 2, level))
         points.append((centre + edge / 2, new))
@@ -87,16 +102,16 @@ def transition_points(centres, high, low, edge=EDGE):
     return points
 
 
-def data_sources(corner, bits, start, centres=None):
+def data_sources(corner, bits, start, centres=None, shift=0.0):
     """Differential MCML-level data through two 50 ohm sources.
 
-    The data is the PRBS bits from start, or a toggle at each of the given
-    transition centres.
+    The data is the PRBS bits from start, with those from release on
+    shift later, or a toggle at each of the given transition centres.
     """
     high, low = corner.vdd, corner.vdd - MCML_SWING
     if centres is None:
-        positive = pwl(data_points(bits, start, high, low))
-        negative = pwl(data_points(1 - np.asarray(bits), start, high, low))
+        positive = pwl(data_points(bits, start, high, low, shift=shift))
+        negative = pwl(data_points(1 - np.asarray(bits), start, high, low, shift=shift))
     else:
         positive = pwl(transition_points(centres, high, low))
         negative = pwl(transition_points(centres, low, high))
@@ -144,14 +159,16 @@ def macro(outputs_load=50e-15):
 # ----------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------
-def run(corner, name, netlist, control):
+WORKERS = 3                 # ngspice runs at once within one bench, one thread each
+OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
+
+
+def run(corner, name, netlist, control, klu=True):
     """Write and run one deck in the corner's folder; return the folder."""
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (corner.folder / ".spiceinit").write_text(kit.read_text())
     deck = corner.folder / f"{name}.sp"
     deck.write_text("\n".join([
         f"* {name} at {corner.name}",
-        corner.preamble(),
+        corner.preamble(klu),
         netlist,
         ".control",
         "set num_threads=1",
@@ -167,11 +184,28 @@ def run(corner, name, netlist, control):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=env,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    if klu and OPERATING_POINT_FAILED in text:
+        # KLU misses some operating points that the default solver finds
+        log.rename(corner.folder / f"{name}_klu.log")
+        note(f"{name}: no operating point with KLU; the deck runs again with the default solver")
+        return run(corner, name, netlist, control, klu=False)
     if result.returncode != 0 or "Error" in text and "simulation(s) aborted" in text:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
     if "timestep too small" in text:
         raise BenchError(f"ngspice stopped with 'timestep too small' on {deck}; see {log}")
     return corner.folder
+
+
+def in_parallel(*tasks):
+    """Call each task (a function of no arguments) at once and return their results in order.
+
+    Each task runs its ngspice decks one after another, so WORKERS tasks
+    take WORKERS threads. The first failure is raised after all have
+    ended.
+    """
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(tasks))) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
 
 
 def ring_frequency(time, clock_p, clock_n, start, stop, least=4):
@@ -194,68 +228,90 @@ def note(text):
     print(f"# {text}", file=sys.stderr, flush=True)
 
 
+def cpu_seconds():
+    """CPU time of every ngspice, Icarus and Verilator run that this bench waited for."""
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 # ----------------------------------------------------------------------
 # Trim through the test path
 # ----------------------------------------------------------------------
 # The control node starts at the forced value from the operating point, so
-# no run waits for C1 to charge through the force switch.
+# no run waits for C1 to charge through the force switch. Every forced
+# run carries the same data as the loop run up to release, because the
+# ring's rate depends on the integration steps that the data sets.
 EN_RISE = 3e-9
 RELEASE = 30e-9
-DATA_START = 0.55e-9       # first data transition centre, fixed; about 0.2 UI from the tt lock phase
-SWEEP_STOP = RELEASE         # the ring bias is still settling earlier, so sweep and check end alike
+DATA_START = 0.55e-9        # first data transition centre of every run up to release
 CHECK_WINDOW = 12e-9
 FORCE_IMPEDANCE = 100
+SWEEP_LEVELS = (0.35, 0.5, 0.65)
+
+# Position of the ring's rising edge (ckp) at lock after the data source's
+# transition centre, in UI, per corner; the loop bench prints it as
+# lock_ckp_phase_ui and fails when its start misses the planned distance.
+LOCK_PHASE_UI = {
+    "tt":      0.034,
+    "ss_hot":  0.135,
+    "ss_cold": 0.040,
+    "ff_cold": 0.022,
+}
 
 
-def sweep(corner, levels, bits, stop=SWEEP_STOP, phases=None, logic=""):
-    """Free-running ring frequency at each forced control voltage, one run each.
+def forced_run(corner, name, vforce, bits, nodes=()):
+    """The ring from rest with the control node forced, up to release.
 
-    Each run repeats the start of the loop run, data included, and logic
-    holds the loop run's co-simulated logic. The logic cannot be rewound by
-    a reset, so a deck with logic takes one level.
+    Returns the control voltage and ring frequency over the last
+    CHECK_WINDOW, the last rising ckp crossing before release, and the
+    waveform of any extra nodes; a ring too slow to count gives no
+    frequency.
     """
-    if logic and len(levels) != 1:
-        raise BenchError("a sweep with co-simulated logic takes one level a deck")
     netlist = "\n".join([
-        f".param vforce={levels[0]:.5f}",
         supply(corner),
         macro(),
-        data_sources(corner, bits[:int(stop / UI) + 2], DATA_START),
+        data_sources(corner, bits[:int(RELEASE / UI) + 2], DATA_START),
         cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
         f"vtest test_en 0 {corner.vdd}",
-        "vforce force_src 0 {vforce}",
+        f"vforce force_src 0 {vforce:.5f}",
         f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
-    ] + ([logic] if logic else []))
-    steps = ["save xdut.ckp xdut.ckn xdut.vctrl"]
-    for index, level in enumerate(levels):
-        if index:
-            steps += [f"alterparam vforce={level:.5f}", "reset"]
-        steps += [f"tran 5p {stop:.4g} 0 20p",
-                  f"wrdata sweep_{index}.txt v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl)"]
-    name = f"sweep{len(list(corner.folder.glob('sweep*.sp')))}"
-    folder = run(corner, name, netlist, "\n".join(steps))
-    result = []
-    for index in range(len(levels)):
-        wave = read_wrdata(folder / f"sweep_{index}.txt", ["ckp", "ckn", "vctrl"])
-        window = min(CHECK_WINDOW, stop - 10e-9)
-        vctrl = float(np.mean(wave["vctrl"][wave["time"] >= stop - window]))
-        try:
-            frequency = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], stop - window, stop, least=3)
-        except MeasurementError as failure:
-            # a ring too slow to count here lies below every lock point
-            note(f"sweep: vctrl {vctrl:.4f} V dropped, {failure}")
-            continue
-        result.append((vctrl, frequency))
-        if phases is not None:
-            rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
-            phases.append(float(rises[-1]))
-        note(f"sweep: vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
+    ])
+    vectors = ["xdut.ckp", "xdut.ckn", "xdut.vctrl"] + list(nodes)
+    control = "\n".join([
+        "save " + " ".join(vectors),
+        f"tran 5p {RELEASE:.4g} 0 20p",
+        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in vectors),
+    ])
+    folder = run(corner, name, netlist, control)
+    names = ["ckp", "ckn", "vctrl"] + [node.replace(".", "_") for node in nodes]
+    wave = read_wrdata(folder / f"{name}.txt", names)
+    late = wave["time"] >= RELEASE - CHECK_WINDOW
+    result = {"vforce": vforce, "vctrl": float(np.mean(wave["vctrl"][late])), "wave": wave}
+    try:
+        result["frequency"] = ring_frequency(wave["time"], wave["ckp"], wave["ckn"],
+                                             RELEASE - CHECK_WINDOW, RELEASE, least=3)
+    except MeasurementError as failure:
+        note(f"{name}: vforce {vforce:.4f} V gives no frequency, {failure}")
+        result["frequency"] = None
+        return result
+    rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
+    result["last_rise"] = float(rises[-1])
+    note(f"{name}: vctrl {result['vctrl']:.4f} V gives {result['frequency'] / 1e9:.5f} GHz")
     return result
+
+
+def sweep(corner, levels, bits, tag="sweep"):
+    """Forced runs at several control voltages at once; those whose ring runs."""
+    count = len(list(corner.folder.glob(f"{tag}*_0.sp")))
+    tasks = [lambda level=level, index=index: forced_run(corner, f"{tag}{count}_{index}", level, bits)
+             for index, level in enumerate(levels)]
+    return [point for point in in_parallel(*tasks) if point["frequency"] is not None]
 
 
 def solve(points, target):
     """Control voltage and slope for the target frequency from swept points."""
-    points = sorted(points)
+    points = sorted((p["vctrl"], p["frequency"]) for p in points)
     if len(points) < 2:
         raise MeasurementError(f"only {len(points)} usable sweep points")
     voltages = np.array([p[0] for p in points])
@@ -275,37 +331,54 @@ def solve(points, target):
     return float(roots[0]), float(np.polyval(np.polyder(fit), roots[0]))
 
 
-def trim(corner, offset, bits, checks=3, tolerance=0.0002, logic=""):
+def swept_point(corner, offset, bits):
+    """Control voltage and slope for (1 + offset) times the data rate from a sweep alone.
+
+    Three levels over the lock points of all corners, widened to the
+    window ends when they miss.
+    """
+    points = sweep(corner, SWEEP_LEVELS, bits)
+    target = (1 + offset) / UI
+    frequencies = sorted(p["frequency"] for p in points)
+    if not frequencies or not frequencies[0] <= target <= frequencies[-1]:
+        points += sweep(corner, [0.3, corner.vdd - 0.3], bits)
+    return solve(points, target)
+
+
+def trim(corner, offset, bits, checks=3, tolerance=0.0002, nodes=()):
     """Forced control voltage that puts the ring at (1 + offset) times the data rate.
 
-    Returns the voltage, the swept slope, and the time of the ring's last
-    rising edge before release and its frequency in the accepted check run.
-
-    A short three-point sweep over the lock points of all corners, widened to
-    the window ends when it misses, then check runs that repeat the forced
-    part of the loop run, each followed by a step along the swept slope.
-    The check runs carry the loop run's co-simulated logic, whose events
-    move the integration steps and with them the ring's rate by up to
-    0.15 % (loop bench at tt).
+    A sweep, then check runs that repeat the forced part of the loop run,
+    each followed by a step along the swept slope. Returns the voltage,
+    the swept slope, the accepted check run's frequency and last rising
+    ckp crossing, and its waveform of the extra nodes.
     """
-    points = sweep(corner, [0.35, 0.5, 0.65], bits)
+    vforce, slope = swept_point(corner, offset, bits)
     target = (1 + offset) / UI
-    frequencies = sorted(p[1] for p in points)
-    if not frequencies[0] <= target <= frequencies[-1]:
-        points += sweep(corner, [0.3, corner.vdd - 0.3], bits)
-    vforce, slope = solve(points, target)
-    for _ in range(checks):
-        phases = []
-        checked = sweep(corner, [vforce], bits, stop=RELEASE, phases=phases, logic=logic)
-        if not checked:
+    for index in range(checks):
+        checked = forced_run(corner, f"check{index}", vforce, bits, nodes)
+        if checked["frequency"] is None:
             raise MeasurementError(f"the ring does not run in the check at {vforce:.4f} V")
-        frequency = checked[0][1]
-        measured = frequency * UI - 1
+        measured = checked["frequency"] * UI - 1
         note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
         if abs(measured - offset) <= tolerance:
-            return vforce, slope, phases[0], frequency
-        vforce += (target - frequency) / slope
+            return {"vforce": vforce, "kvco": slope, "frequency": checked["frequency"],
+                    "last_rise": checked["last_rise"], "wave": checked["wave"]}
+        vforce += (target - checked["frequency"]) / slope
     raise MeasurementError(f"free-running offset {measured * 100:.3f} % after {checks} check runs")
+
+
+def start_shift(corner, last_rise, distance):
+    """Shift of the data after release that puts ckp distance UI late of its lock phase.
+
+    The ring's rising edges after release continue from last_rise, and at
+    lock ckp's rising edge sits LOCK_PHASE_UI after the data's transition
+    centre. Returns the shift in seconds, within one UI.
+    """
+    if corner.name not in LOCK_PHASE_UI:
+        raise BenchError(f"no lock phase is known for corner {corner.name}")
+    start = last_rise - (LOCK_PHASE_UI[corner.name] + distance) * UI
+    return float((start - DATA_START) % UI)
 
 
 # ----------------------------------------------------------------------
@@ -331,45 +404,40 @@ def released_macro(corner, vforce, data, ripple=None, held=False):
     ])
 
 
-def loop_run(corner, name, vforce, bits, stop, data_start=DATA_START, ripple=None, extra_nodes=(), logic=""):
+def loop_run(corner, name, vforce, bits, stop, shift=0.0, ripple=None, nodes=()):
     """Ring from rest, forced until RELEASE, then the closed loop on PRBS data.
 
-    logic holds netlist lines of co-simulated logic on the macro's outputs.
+    The data from release on comes shift later than in the forced runs.
+    nodes are saved beside WAVE_NAMES, each under its name with dots as
+    underscores.
     """
-    netlist = released_macro(corner, vforce, data_sources(corner, bits, data_start), ripple)
-    if logic:
-        netlist += "\n" + logic
-    extra = " ".join(f"v({node})" for node in extra_nodes)
+    netlist = released_macro(corner, vforce, data_sources(corner, bits, DATA_START, shift=shift), ripple)
     control = "\n".join([
-        "save rclk rdata vdd xdut.ckp xdut.ckn xdut.vctrl lbond#branch " + " ".join(extra_nodes),
+        "save rclk rdata vdd xdut.ckp xdut.ckn xdut.vctrl lbond#branch " + " ".join(nodes),
         f"tran 5p {stop:.5g} 0 20p",
-        f"wrdata {name}.txt v(rclk) v(rdata) v(vdd) i(lbond) v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl) {extra}",
+        "wrdata {}.txt v(rclk) v(rdata) v(vdd) i(lbond) v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl) {}".format(
+            name, " ".join(f"v({node})" for node in nodes)),
     ])
     folder = run(corner, name, netlist, control)
-    return read_wrdata(folder / f"{name}.txt", WAVE_NAMES + [n.replace(".", "_") for n in extra_nodes])
+    return read_wrdata(folder / f"{name}.txt", WAVE_NAMES + [node.replace(".", "_") for node in nodes])
 
 
-def trimmed_run(corner, offset, bits, stop, near_lock=False, **options):
+def trimmed_run(corner, offset, bits, stop, distance, **options):
     """Trim, then run the loop from the trimmed point.
 
-    With near_lock the data is shifted so that its transitions fall on the
-    ring's rising edges at release, as the check run showed them, so that
-    the loop starts close to its lock phase. Otherwise the fixed DATA_START
-    is used. The forced part of the run is measured again for the record.
+    The data after release is shifted so that ckp starts distance UI late
+    of its lock phase. The forced part of the run is measured again for
+    the record. The returned data_start is the data's reference after
+    release.
     """
-    vforce, slope, last_rise, frequency = trim(corner, offset, bits, logic=options.get("logic", ""))
-    data_start = last_rise % UI + UI if near_lock else DATA_START
-    note(f"trim: vctrl_force {vforce:.4f} V, KVCO {slope / 1e9:.3f} GHz/V, data start {data_start * 1e12:.0f} ps")
-    wave = loop_run(corner, "main", vforce, bits, stop, data_start=data_start, **options)
+    trimmed = trim(corner, offset, bits)
+    shift = start_shift(corner, trimmed["last_rise"], distance)
+    # the data start after release, which doc/curves.py reads
+    note(f"trim: vctrl_force {trimmed['vforce']:.4f} V, KVCO {trimmed['kvco'] / 1e9:.3f} GHz/V, "
+         f"data start {(DATA_START + shift) * 1e12:.1f} ps")
+    wave = loop_run(corner, "main", trimmed["vforce"], bits, stop, shift=shift, **options)
     free = ring_frequency(wave["time"], wave["ckp"], wave["ckn"], RELEASE - CHECK_WINDOW, RELEASE)
-    return wave, {"vforce": vforce, "kvco": slope, "free_offset": free * UI - 1, "data_start": data_start,
-                  "last_rise": last_rise, "frequency": frequency}
-
-
-def cpu_seconds():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return wave, dict(trimmed, free_offset=free * UI - 1, data_start=DATA_START + shift, shift=shift)
 
 
 # ----------------------------------------------------------------------
@@ -443,10 +511,12 @@ def loop_response(corner, vforce):
     falls = crossings(reference["time"], clock, 0.0, "fall")
     falls = falls[falls > sample]
     base = ring_crossings(reference)
+    pulses = (("up", sample - 0.25 * UI, sample), ("down", sample + 0.25 * UI, float(falls[0])))
+    waves = in_parallel(*[lambda direction=direction, transition=transition:
+                          pulse_run(corner, f"pulse_{direction}", vforce, transition)
+                          for direction, transition, _ in pulses])
     result = {}
-    for direction, transition, decision in (("up", sample - 0.25 * UI, sample),
-                                            ("down", sample + 0.25 * UI, float(falls[0]))):
-        wave = pulse_run(corner, f"pulse_{direction}", vforce, transition)
+    for (direction, transition, decision), wave in zip(pulses, waves):
         times, advance = phase_advance(base, ring_crossings(wave))
         response = step_response(times, advance, decision,
                                  decision + PULSE_SETTLE[0], decision + PULSE_SETTLE[1])

@@ -91,7 +91,7 @@ def ring_sweep(corner, levels):
         steps += [f"alterparam level={level:.5f}", "reset",
                   f"tran 5p {RING_SETTLE:.4g} 0 20p",
                   f"wrdata ring_sweep_{index}.txt v(ckp) v(ckn) v(vctrl)"]
-    folder = bench.run(corner, "ring_sweep", ring_netlist(corner), "\n".join(steps))
+    folder = bench.run(corner, "ring_sweep", ring_netlist(corner), "\n".join(steps), klu=False)
     points = []
     for index in range(len(levels)):
         wave = read_wrdata(folder / f"ring_sweep_{index}.txt", ["ckp", "ckn", "vctrl"])
@@ -112,7 +112,7 @@ def ring_pulse(corner, level):
     for label, height, stop in (("reference", 0.0, DRIFT_STOP), ("pulsed", PULSE_HEIGHT, PULSE_START + PULSE_OBSERVE)):
         steps += [f"alterparam height={height}", "reset", f"tran 5p {stop:.4g} 0 20p",
                   f"wrdata ring_{label}.txt {vectors}"]
-    folder = bench.run(corner, "ring_pulse", ring_netlist(corner), "\n".join(steps))
+    folder = bench.run(corner, "ring_pulse", ring_netlist(corner), "\n".join(steps), klu=False)
     reference = read_wrdata(folder / "ring_reference.txt", names)
     pulsed = read_wrdata(folder / "ring_pulsed.txt", names)
     frequency = settled_frequency(reference)

@@ -68,7 +68,8 @@ def main():
         print(f"main: the loop bench left {', '.join(missing)} unmeasured; "
               "signoff/pending gives the reason")
 
-    plot = subprocess.run([sys.executable, str(ROOT / "benches/plot_lock.py"), str(WAVE), str(PLOT)], cwd=ROOT)
+    plot = subprocess.run([sys.executable, str(ROOT / "benches/plot_lock.py"), str(WAVE.parent), str(PLOT)],
+                          cwd=ROOT)
     if plot.returncode:
         print("main: the lock plot failed", file=sys.stderr)
         return 1

@@ -2,30 +2,30 @@
 # ----------------------------------------------------------------------
 # plot_lock.py  control voltage and phase error during lock
 # ----------------------------------------------------------------------
-"""Usage: python3 benches/plot_lock.py MAIN_TXT OUT_PNG"""
+"""Usage: python3 benches/plot_lock.py LOOP_RUN_FOLDER OUT_PNG"""
 
+import pathlib
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "doc"))
+
 import cdr_bench  # noqa: E402
+import curves  # noqa: E402
 from cdr_bench import UI  # noqa: E402
 from measure.clock import phase_ui  # noqa: E402
-from measure.edges import crossings  # noqa: E402
-from measure.waveform import read_wrdata  # noqa: E402
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    wave = read_wrdata(sys.argv[1], ["rclk", "rdata", "vdd", "idd", "ckp", "ckn", "vctrl",
-                                     "scan_clk", "scan_out", "div64_out"])
+    run = curves.read_loop(sys.argv[1])
+    wave, edges = run["wave"], run["edges"]
     time = wave["time"]
-    edges = crossings(time, wave["rclk"], float(wave["vdd"][0]) / 2, "rise")
-    edges = edges[edges >= cdr_bench.RELEASE]
-    phase = phase_ui(edges, UI, cdr_bench.DATA_START)
+    phase = phase_ui(edges, UI, run["data_start"])
     ui_after = (edges - cdr_bench.RELEASE) / UI
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)

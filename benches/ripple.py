@@ -13,7 +13,7 @@ from measure.edges import crossings
 from measure.prbs import prbs7
 
 RIPPLE = (0.030, 50e6, 1e-9)   # peak to peak, frequency, edge
-AFTER_RELEASE_UI = 250         # near-locked start: about 100 UI to settle, 150 measured
+AFTER_RELEASE_UI = 250         # start at the lock phase: about 100 UI to settle, 150 measured
 SETTLE_UI = 95                 # least settling before the measured window
 
 
@@ -21,7 +21,7 @@ def main():
     corner = Corner()
     bits = prbs7(int(RELEASE / UI) + AFTER_RELEASE_UI + 20)
     stop = RELEASE + AFTER_RELEASE_UI * UI
-    wave, trim = bench.trimmed_run(corner, 0.0, bits, stop, near_lock=True, ripple=RIPPLE)
+    wave, trim = bench.trimmed_run(corner, 0.0, bits, stop, 0.0, ripple=RIPPLE)
     time = wave["time"]
     edges = crossings(time, wave["rclk"], corner.vdd / 2, "rise")
     final = edges[edges >= RELEASE][-150:]

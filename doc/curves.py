@@ -20,7 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from cdr_bench import RELEASE, UI, WAVE_NAMES  # noqa: E402
-from cosim import SAVED as LANE_NETS  # noqa: E402
+from lane_replay import SAVED as LANE_NETS  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.clock import FINAL_WINDOW_UI, NotLocked, jitter_pp, lock, phase_ui  # noqa: E402
 from measure.edges import crossings  # noqa: E402

@@ -558,6 +558,52 @@ The failures met in the whole-loop benches are listed below.
        run. The 5 ps limit costs about four times the CPU time, so the
        loop runs keep 20 ps. Frequencies of the ring from different
        benches are compared only within one step setting.
+   * - The loop bench took 1468 CPU s at tt here and 2041 to 2610 s a
+       corner in CI, so one corner alone exceeded 20 minutes; its 490 ns
+       main run took 948 s of the 1468.
+     - Any XSPICE element in the whole-macro deck costs timepoints and CPU
+       time, with or without events on its inputs: a 15 ns forced run took
+       797 timepoints and 12.1 CPU s without the lane logic, and 1117
+       timepoints and 22.5 s with it co-simulated in Icarus (22.7 s with
+       its output delays raised to 20 ps, 23.8 s with its inputs held,
+       23.3 s with the input bridge alone, 17.2 s with Verilator as its
+       simulator).
+     - lane_test runs in Icarus after the transistor run on the run's own
+       clk_q and data_q, read at vdd/2 (benches/lane_replay.py), since it
+       loads nothing and drives nothing back into the macro. The trim's
+       check runs no longer carry it, and the ring's rate no longer moves
+       with its events.
+   * - The default sparse solver set most of the whole-macro CPU time.
+     - With the extracted detector the matrix is large enough for KLU to
+       pay: a 130 ns loop run took 118 against 151 CPU s, and three 30 ns
+       sweep runs 67 against 89 s, with ring frequencies within 0.013 %
+       and edges within 0.35 ps of the default's. On the block decks it
+       gave nothing (vco 197 against 186 s, qrate 136 against 136 s, pd
+       139 against 155 s).
+     - The whole-macro decks of the command benches use KLU; the block
+       decks keep the default.
+   * - With KLU the operating point failed in the model's ring block run
+       at tt (loop bench) and in the first check run of the ripple bench at
+       ss_cold ("Transient op failed, timestep too small"); the same check
+       deck with the default solver ran in 21 CPU s.
+     - Those operating points do not converge with KLU; why was not looked
+       into.
+     - A deck whose operating point fails with KLU runs again with the
+       default solver, and the first log is kept beside it; the ring block
+       runs keep the default solver.
+   * - With the data start fixed per corner from the ring's phase at
+       release, the first loop run at ss_hot started 0.27 UI late of its
+       lock phase, slipped one bit and still drifted 0.09 UI over its last
+       150 UI at 460 UI.
+     - The lock phase of ss_hot (ckp 0.135 UI after the data centre) was
+       not yet known and was taken as 0; the loop at ss_hot is also weak
+       (d of 0.61 % against 2 %, rows loop_gain_low and loop_delay).
+     - Lock phases per corner from the loop runs (tt 0.034, ss_hot 0.135,
+       ss_cold 0.040, ff_cold 0.022 UI); the bench fails when its start
+       lies outside 0.35 to 0.45 UI of the final mean phase. With the
+       planned 0.40 UI the loop at ss_hot still slips one bit and does not
+       settle within 460 UI, so its lock, error and jitter rows stand in
+       signoff/pending.
 
 6. Detector layout
 ==================

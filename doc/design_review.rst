@@ -254,3 +254,153 @@ the test or run that covers each.
        hold capacitance.
      - pump bench buffer_offset_mv (row pump_buffer_offset); stab bench
        pump_pm_deg (row pump_buffer_stability).
+
+4. Review after the model and datasheet
+=======================================
+
+The third landing was run again from a clean clone, its netlists, benches,
+measurements, model and logic were read, and the plan was revised and read
+once more. The findings are listed in the table below. Those whose covering
+run does not exist yet are marked as pending, and their fixes are the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ff_cold with vctrl forced to 0.8 V the ring's swing decays to
+       0.4 mV within 22 ns, and a vctrl step at tt stops it; the swing
+       reference falls with temperature and the stage gain falls below
+       the square root of 2. The vco bench's fmax at ff_cold was the
+       divider's own oscillation.
+     - serious
+     - Stage gain near 3 at every corner, a swing reference that does not
+       fall with temperature, a bounded fast path, and frequency counted
+       on the ring's nodes only at full swing.
+     - pending: vco bench rows for least swing and dead periods.
+   * - P2
+     - The ring's clock reaches its loads at 0.225 V with 210 ps edges, and
+       the quarter-rate divider miscounts at every corner (div64_out
+       period 24 to 80 ring periods instead of 64).
+     - serious
+     - A tapered limiting clock buffer, the divider on the buffered clock,
+       and the block benches clocked through it.
+     - pending: qrate divide errors, div64_out's period in the loop bench,
+       lane_check.
+   * - P3
+     - The ring gains 37 to 45 ps in 10 ns after a 40 mV supply step; the
+       ring bias amplifier's offset follows vdd.
+     - serious
+     - A quiet ring rail through an rppd with MOS decoupling.
+     - pending: ring_supply_phase, ring_supply_peak, ripple_jitter.
+   * - P4
+     - The loop delay is 1.56 to 2.12 UI and d spans 0.61 to 4.94 %.
+     - serious
+     - The full-swing clock of P2, R_deg at least 4 times 1/gm, a ring that
+       answers a control step at once.
+     - pending: loop_gain_low, loop_gain_high and loop_delay (gain bench).
+   * - P5
+     - The MCML-to-CMOS delay follows vdd: 14.4 and 15.2 ps at the ss
+       corners against 10 ps.
+     - moderate
+     - Its tail from a cascoded copy of the bias reference.
+     - pending: output_supply.
+   * - P6
+     - Wire loads come from a floor plan a tenth of the macro's size.
+     - moderate
+     - Wire loads from a floor plan that holds C1 and the decoupling.
+     - pending: every bench of the macro.
+   * - P7
+     - A clean recovered clock with one edge deleted gives no retimed
+       error, because only the bits that were sampled are compared.
+     - serious
+     - Every clock period from lock to the end of the run is accounted
+       for: a period with no rclk edge and each extra edge in a period
+       count as bit errors, and a clock that stops early leaves its later
+       periods missing (measure/bits.py error_places, measure/clock.py
+       last_period).
+     - tests/test_bits.py (a deleted and a doubled edge each fail at their
+       known period, a wrong bit and a gap are both counted in either
+       order, a clock stopped 30 UI early, the clean case passes);
+       function and lock_errors rows at every corner.
+   * - P8
+     - At ss_hot the loop is released 0.13 UI from its lock phase and locks
+       in 0.68 UI, so the lock row measures no acquisition there; the model
+       and the transistors are compared on different nodes.
+     - serious
+     - The data after release is shifted so that ckp starts 0.40 UI late of
+       its lock phase, from the ring's last rising edge in the trim's
+       check run and a per-corner lock phase (benches/cdr_bench.py
+       LOCK_PHASE_UI); the loop bench fails when the distance from the
+       start phase to the final mean phase falls outside 0.35 to 0.45 UI.
+       The model's node is pending.
+     - loop bench start_phase_ui and start_distance_ui at every corner;
+       lock row. model_lock pending.
+   * - P9
+     - The model's ring characterisation at ff_cold reads the dead ring,
+       and missing parameters fall back to built-in values.
+     - moderate
+     - Fundamental only, drift table to the run's length, every parameter
+       mandatory.
+     - pending: model_lock at every corner.
+   * - P10
+     - The documents judge rows by their own comparison and label the
+       model's rows as schematic.
+     - moderate
+     - Verdicts and sources from signoff's table of the named run.
+     - pending: the regenerated README and datasheet.
+   * - P11
+     - The drawn detector's row was held open as a tool fault.
+     - moderate
+     - signoff/pd.toml lists only drawn cells.
+     - pending: signoff run on signoff/pd.toml.
+   * - P12
+     - NumPy 1.26 lacks np.trapezoid; no run shows the figures at a 5 ps
+       step and reltol 1e-4.
+     - moderate
+     - NumPy 2 or later; a recorded comparison of the steps at tt.
+     - pending: make accuracy.
+   * - P13
+     - A stage gain of 2 leaves the ring at about 0.69 of its reference
+       swing, and full swing had no threshold.
+     - serious
+     - Full swing is every ring node at 0.8 of the reference in every
+       period; stage gain near 3.
+     - pending: vco bench least-swing row.
+   * - P14
+     - The rail's own row could not be met, and its drop uses the tail's
+       margin.
+     - serious
+     - The rail judged by the ring's supply-step rows; the input pair
+       widened.
+     - pending: ring_supply_phase, ring_supply_peak, ring_tail.
+   * - P15
+     - Rf, Cff and Ccs hang from vdd, so a supply step drives the load gate
+       ahead of its source.
+     - serious
+     - Rf, Cff's node and Ccs on the quiet rail.
+     - pending: vco bench step figures.
+   * - P16
+     - The loop delay left out the clock buffer.
+     - moderate
+     - Response read on ckp and ckn; the buffer budgeted at 0.1 UI.
+     - pending: loop_delay.
+   * - P17
+     - One corner's loop bench took 42 CPU minutes and CI 84 minutes on 8
+       cores, about 8.5 CPU-hours in all.
+     - serious
+     - Fewer and shorter runs and runs in parallel within a bench: the lane
+       logic runs in Icarus on the loop run's own clk_q and data_q instead
+       of through an XSPICE bridge in the transistor run, the whole-macro
+       decks use the KLU solver, the trim's sweep levels and the single
+       pulses run at once, the model's block runs beside the loop run, the
+       single-pulse figures move to their own gain bench, and the spo
+       samples are short runs. CI prints its wall time and the CPU time of
+       its children, and every whole-loop bench its own cpu_s.
+     - the clean-clone CI run named in the README (wall time, CPU time, each
+       bench's cpu_s).

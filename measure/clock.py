@@ -38,6 +38,19 @@ def edge_index(edges, ui, reference):
     return np.round((edges - reference) / ui - phase_ui(edges, ui, reference)).astype(int)
 
 
+def last_period(edges, ui, reference, stop, guard=0.5):
+    """Index of the last clock period whose edge must lie before stop.
+
+    Period k's edge is due at reference + (k + phase) ui, with the phase of
+    the last edge seen. Periods due within guard UI of stop are left out,
+    so that a late last edge is not taken as missing, while a clock that
+    stopped early leaves its later periods missing.
+    """
+    edges = np.asarray(edges, dtype=float)
+    phase = phase_ui(edges, ui, reference)
+    return int(np.floor((stop - reference) / ui - phase[-1] - guard))
+
+
 def drift_ui(edges, ui, reference, window=FINAL_WINDOW_UI):
     """End-to-end movement of a straight-line fit of the phase over the last window edges."""
     edges = np.asarray(edges, dtype=float)

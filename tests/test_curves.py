@@ -43,7 +43,7 @@ def write_loop(folder, phase_after_release, vdd=1.2, start_ps=550, note=True):
     vctrl = 0.48 + 0.01 * np.exp(-time / 100e-9)
     columns = [rclk, rclk, np.full(time.size, vdd), np.full(time.size, 0.01), rclk, vdd - rclk, vctrl]
     if folder.parent.name == "loop":
-        columns += [np.zeros(time.size)] * 3      # scan_clk, scan_out, div64_out
+        columns += [np.zeros(time.size)] * 2      # clk_q, data_q
     table = np.column_stack([x for column in columns for x in (time, column)])
     np.savetxt(folder / "main.txt", table, fmt="%.9e")
     (folder / "header.spice").write_text(f"* corner\n.temp 27\n.param vdd={vdd}\n")
