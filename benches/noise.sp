@@ -220,5 +220,7 @@ if $failed = 0
 else
   echo "noise: a run or the noise integral did not complete, no figures"
 end
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

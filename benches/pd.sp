@@ -267,5 +267,7 @@ else
     echo "clock_to_down_ps = $clock_to_down"
   end
 end
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -233,5 +233,7 @@ if $bad = 0
   echo "ip_ua = $ipmid"
   echo "delay_ps = $dmax"
 end
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -258,5 +258,7 @@ if m2c_ok
 else
   echo "BENCH: mcml2cmos delay outside its window, no figures"
 end
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

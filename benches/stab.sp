@@ -233,5 +233,7 @@ end
 if $pbad eq 0
   echo "pump_pm_deg = $pworst"
 end
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -85,5 +85,7 @@ if (vecmin(reference) gt 3e-6) & (vecmax(reference) lt 30e-6)
 else
   echo "start: reference current out of range in one run"
 end
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -273,5 +273,7 @@ if $failed = 0
 else
   echo "vco: a window, crossing list or fit did not complete, no figures"
 end
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
