@@ -68,6 +68,9 @@ def measure_run(corner, wave, bits, data_start, stop):
     else:
         lock_errors = LOCK_WINDOW_UI
 
+    # the final mean phase also of a run that did not lock, against which
+    # the start is judged
+    phase = phase_ui(after, UI, data_start)
     ring = crossings(time, wave["ckp"] - wave["ckn"], 0.0, "rise")
     ring = ring[ring >= final[0]]
     return {
@@ -77,8 +80,8 @@ def measure_run(corner, wave, bits, data_start, stop):
         "jitter_pp_ps": jitter_pp(final, UI, data_start) * 1e12,
         "power_mw": mean_power(time, wave["vdd"], wave["idd"], final[0], final[-1]) * 1e3,
         "vctrl_lock_v": float(np.mean(np.interp(final, time, wave["vctrl"]))),
-        "start_phase_ui": float(phase_ui(after[:2], UI, data_start)[0]),
-        "final_phase_ui": acquired["final_phase_ui"],
+        "start_phase_ui": float(phase[0]),
+        "final_phase_ui": float(np.mean(phase[-FINAL_UI:])),
         "lock_ckp_phase_ui": wrapped(np.mean(phase_ui(ring, UI, data_start))),
     }
 
@@ -116,8 +119,7 @@ def main():
 
     result = measure_run(corner, wave, bits, trim["data_start"], stop)
     for name, value in result.items():
-        if np.isfinite(value):
-            report(name, value)
+        report(name, value)
     # lane_test on the run's own clk_q and data_q, its counter scanned out at the end
     lane = lane_replay.replay(corner.folder, wave["time"], wave["clk_q"], wave["data_q"], corner.vdd, schedule)
     report("lane_errors", lane["count"], digits=6)
@@ -128,14 +130,13 @@ def main():
     report("cpu_s", bench.cpu_seconds())
 
     # the start must be an acquisition from the planned distance
-    if np.isfinite(result["final_phase_ui"]):
-        distance = wrapped(result["start_phase_ui"] - result["final_phase_ui"])
-        report("start_distance_ui", distance)
-        if not START_BAND_UI[0] <= distance <= START_BAND_UI[1]:
-            raise BenchError(f"the loop started {distance:+.3f} UI from its lock phase, outside "
-                             f"{START_BAND_UI[0]} to {START_BAND_UI[1]} UI; LOCK_PHASE_UI of {corner.name} "
-                             f"in benches/cdr_bench.py is {bench.LOCK_PHASE_UI[corner.name]} UI against "
-                             f"{result['lock_ckp_phase_ui']:.4f} UI measured")
+    distance = wrapped(result["start_phase_ui"] - result["final_phase_ui"])
+    report("start_distance_ui", distance)
+    if not START_BAND_UI[0] <= distance <= START_BAND_UI[1]:
+        raise BenchError(f"the loop started {distance:+.3f} UI from its final phase, outside "
+                         f"{START_BAND_UI[0]} to {START_BAND_UI[1]} UI; LOCK_PHASE_UI of {corner.name} "
+                         f"in benches/cdr_bench.py is {bench.LOCK_PHASE_UI[corner.name]} UI against "
+                         f"{result['lock_ckp_phase_ui']:.4f} UI measured")
 
 
 if __name__ == "__main__":
