@@ -260,13 +260,13 @@ LOCK_PHASE_UI = {
 }
 
 
-def forced_run(corner, name, vforce, bits, nodes=()):
-    """The ring from rest with the control node forced, up to release.
+def forced_run(corner, name, vforce, bits, nodes=(), stop=RELEASE):
+    """The ring from rest with the control node forced, up to release or an earlier stop.
 
     Returns the control voltage and ring frequency over the last
-    CHECK_WINDOW, the last rising ckp crossing before release, and the
-    waveform of any extra nodes; a ring too slow to count gives no
-    frequency.
+    CHECK_WINDOW before release, the rising ckp crossings and the last of
+    them, and the waveform with any extra nodes; a ring too slow to
+    count, or a run that stops short of release, gives no frequency.
     """
     netlist = "\n".join([
         supply(corner),
@@ -280,22 +280,24 @@ def forced_run(corner, name, vforce, bits, nodes=()):
     vectors = ["xdut.ckp", "xdut.ckn", "xdut.vctrl"] + list(nodes)
     control = "\n".join([
         "save " + " ".join(vectors),
-        f"tran 5p {RELEASE:.4g} 0 20p",
+        f"tran 5p {stop:.4g} 0 20p",
         f"wrdata {name}.txt " + " ".join(f"v({node})" for node in vectors),
     ])
     folder = run(corner, name, netlist, control)
     names = ["ckp", "ckn", "vctrl"] + [node.replace(".", "_") for node in nodes]
     wave = read_wrdata(folder / f"{name}.txt", names)
     late = wave["time"] >= RELEASE - CHECK_WINDOW
-    result = {"vforce": vforce, "vctrl": float(np.mean(wave["vctrl"][late])), "wave": wave}
+    rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
+    result = {"vforce": vforce, "wave": wave, "rises": rises, "frequency": None}
+    if stop < RELEASE:
+        return result
+    result["vctrl"] = float(np.mean(wave["vctrl"][late]))
     try:
         result["frequency"] = ring_frequency(wave["time"], wave["ckp"], wave["ckn"],
                                              RELEASE - CHECK_WINDOW, RELEASE, least=3)
     except MeasurementError as failure:
         note(f"{name}: vforce {vforce:.4f} V gives no frequency, {failure}")
-        result["frequency"] = None
         return result
-    rises = crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0, "rise")
     result["last_rise"] = float(rises[-1])
     note(f"{name}: vctrl {result['vctrl']:.4f} V gives {result['frequency'] / 1e9:.5f} GHz")
     return result

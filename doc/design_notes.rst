@@ -604,6 +604,32 @@ The failures met in the whole-loop benches are listed below.
        planned 0.40 UI the loop at ss_hot still slips one bit and does not
        settle within 460 UI, so its lock, error and jitter rows stand in
        signoff/pending.
+   * - The spo bench took 1017 to 1143 CPU s a sample in CI and 415 to
+       474 s here (eight samples, with the solver and runner above).
+     - A sweep and up to three check runs of 30 ns, a 230 ns loop run, and
+       two held runs of 82 ns at a 10 ps step for the flip-flop's own
+       decision point.
+     - Two trim runs (16 and 30 ns), with the control voltage and the
+       ring's phase at release taken along the slope between them; one
+       main run that repeats the last trim run up to release, steps 40
+       data transitions across the retiming flip-flop's clock edge while
+       still held, then releases the loop at its lock phase and measures
+       one PRBS7 period; a second held run only when the sweep misses a
+       boundary. 171 to 228 CPU s a sample. The decision point at the
+       20 ps step lay within 4.5 ps of that at 10 ps on two samples.
+   * - The forced ring's rate falls another 0.19 to 0.31 % after the 30 ns
+       trim window and settles 5 to 15 ns later, with PRBS, toggling or no
+       data (spo bench, eight samples at tt), so the loop and ripple
+       benches release the ring about 0.2 to 0.3 % slower than trimmed
+       (loop bench release_offset_pct, -0.25 % at tt for -0.20 % trimmed).
+       A residual offset moved the spo figure of one sample by about
+       0.2 UI per %.
+     - The ring's bias is still settling at release.
+     - The spo trim aims its window at the data rate plus 0.24 %, which
+       leaves the settled ring within 0.07 % of the rate, and the bench
+       fails when the held ring settles more than 0.1 % off. The loop and
+       ripple benches still release at the window's rate; the ring's
+       settling belongs to its rebuild.
 
 6. Detector layout
 ==================
@@ -765,6 +791,16 @@ clean-clone CI run of commit 87e92fc replayed in the model.
      - The d_cosim model sets delay=1e-12.
 
 Found in the block runs and not yet answered:
+
+- Near lock the loop pulls its phase only weakly: on one spo sample,
+  starts at the lock phase and 0.045 UI late of it came to rest 0.04 UI
+  apart, so the spo figure depends on the start by a few hundredths of a
+  UI.
+- On spo sample 1 the retiming flip-flop's rising and falling decision
+  points lie 19 to 27 ps apart over several runs, against the 20 ps zone
+  that decision_point accepts; the sample passed in the run of this bench
+  that stands, and would fail as unjudged in a run that found the wider
+  zone.
 
 - The ring has a second mode near 3.6 GHz, from vctrl 0.66 V up at ff_cold
   and after a control step from 0.8 to 0.9 V at tt. The vco bench's fmax of
