@@ -99,8 +99,10 @@ A covering run that does not exist yet is marked as pending.
    * - R10
      - The lane logic is absent from the transistor runs.
      - moderate
-     - The loop bench co-simulates the lane logic once it exists.
-     - pending with the lane logic.
+     - The loop bench runs lane_test on its own clk_q and data_q: first
+       co-simulated through d_cosim, now replayed in Icarus after the
+       transistor run (design notes, section 5).
+     - lane_check row (loop bench).
 
 2. Second review
 ================

@@ -280,16 +280,25 @@ figure reset_x counts the outputs seen unknown (x or z). On commit
 60981b8 `signoff sim signoff/wavcdr.toml logic` gave failures = 0 and
 reset_x = 0, in 68 s of CPU time with the Verilator build.
 
-benches/cosim.py puts lane_test into an ngspice transient through d_cosim and
-Icarus, on the analog nets clk_q and data_q, with rst_n, chk_en, scan_en and
-scan_clk from bridged sources on a schedule of the caller's choice. Its
-default is the loop run's, with rst_n released at 5 ns, chk_en high from 330
-to 460 ns and a scan of eight 2 ns periods from 472 ns. Its reader returns
-the scanned count from the saved scan_clk and scan_out, and fails on a
-missing edge or an unknown bit. The deck tests/cases/cosim_scan.sp feeds it
-PRBS7 with four inverted bits, one of them while chk_en is low, and
-tests/test_cosim.py reads 3 from it. The scan there runs at 2 ns because the
-co-simulated logic has no gate delays. The gates are constrained for 20 ns.
+benches/lane_replay.py runs lane_test in Icarus on the clk_q and data_q of a
+transistor run, after it. The crossings of both nets through vdd/2 become
+timed pin events, in femtoseconds, beside rst_n, chk_en, scan_en and
+scan_clk on a schedule of the caller's choice, and the bench
+benches/logic/lane_replay.sv applies them and prints every change of
+div64_out and the scan_out bit at each falling edge of scan_clk. The default
+schedule is the loop run's, with rst_n released at 5 ns, chk_en high from
+330 to 460 ns and a scan of eight 2 ns periods from 472 ns. The replay
+returns the scanned count and the rising edges of div64_out, and fails on a
+waveform too short for the scan, a level at vdd/2 at time 0, a clk_q with
+fewer than 16 rising edges or an unknown scan bit. lane_test loads nothing
+and drives nothing back into the macro, so the replay gives what a
+co-simulation in the same transient would, without the XSPICE bridge that
+cost the whole-macro run about 80 % more CPU time. tests/test_lane_replay.py
+feeds it synthetic quarter-rate PRBS7 with four inverted bits, one of them
+while chk_en is low, and reads 3, reads 0 from a clean stream, and finds
+div64_out's rising edges 16 clk_q periods apart, 17 where a clk_q period is
+missing. The scan runs at 2 ns because the replayed logic has no gate
+delays. The gates are constrained for 20 ns.
 
 The planted fault tests/faults/counter_wraps.patch lets the counter wrap
 past 255. On a patched copy of commit 60981b8 the logic bench gave
