@@ -12,6 +12,8 @@ import subprocess
 import sys
 import time
 
+from cdr_bench import cpu_seconds
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM = "ihp-sg13g2"
@@ -160,6 +162,7 @@ def main():
     print(f"setup_slack_ns = {worst(slacks, 'setup'):.4f}")
     print(f"hold_slack_ns = {worst(slacks, 'hold'):.4f}")
     print(f"route_violations = {violations}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+from cdr_bench import cpu_seconds
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lane_test.sv"
 SOURCES = ROOT / "benches" / "logic"
@@ -151,6 +153,7 @@ def main():
 
     print(f"failures = {sum(not passed for passed, _ in results.values())}")
     print(f"reset_x = {count}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
