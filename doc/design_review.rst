@@ -341,8 +341,9 @@ run does not exist yet are marked as pending, and their fixes are the plan's.
        LOCK_PHASE_UI); the loop bench fails when the distance from the
        start phase to the final mean phase falls outside 0.35 to 0.45 UI.
        The model's node is pending.
-     - loop bench start_phase_ui and start_distance_ui at every corner;
-       lock row. model_lock pending.
+     - loop bench start_distance_ui at every corner, 0.402 to 0.411 UI in
+       the clean-clone CI run of commit 4a205eb; lock row, which then misses
+       at ss_hot (signoff/pending). model_lock pending.
    * - P9
      - The model's ring characterisation at ff_cold reads the dead ring,
        and missing parameters fall back to built-in values.
@@ -404,5 +405,6 @@ run does not exist yet are marked as pending, and their fixes are the plan's.
        single-pulse figures move to their own gain bench, and the spo
        samples are short runs. CI prints its wall time and the CPU time of
        its children, and every whole-loop bench its own cpu_s.
-     - the clean-clone CI run named in the README (wall time, CPU time, each
-       bench's cpu_s).
+     - the clean-clone CI run of commit 4a205eb: 1752 s of wall time and
+       10782 s of CPU time on 8 cores; the loop bench at most 643 CPU s a
+       corner, each spo sample 215 to 324 s.
