@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.prbs import prbs7  # noqa: E402
 from measure.response import phase_advance, step_response  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
@@ -230,7 +230,6 @@ def note(text):
 
 def cpu_seconds():
     """CPU time of every ngspice, Icarus and Verilator run that this bench waited for."""
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
@@ -347,25 +346,25 @@ def swept_point(corner, offset, bits):
     return solve(points, target)
 
 
-def trim(corner, offset, bits, checks=3, tolerance=0.0002, nodes=()):
+def trim(corner, offset, bits, checks=3, tolerance=0.0002):
     """Forced control voltage that puts the ring at (1 + offset) times the data rate.
 
     A sweep, then check runs that repeat the forced part of the loop run,
     each followed by a step along the swept slope. Returns the voltage,
-    the swept slope, the accepted check run's frequency and last rising
-    ckp crossing, and its waveform of the extra nodes.
+    the swept slope, and the accepted check run's frequency and last
+    rising ckp crossing.
     """
     vforce, slope = swept_point(corner, offset, bits)
     target = (1 + offset) / UI
     for index in range(checks):
-        checked = forced_run(corner, f"check{index}", vforce, bits, nodes)
+        checked = forced_run(corner, f"check{index}", vforce, bits)
         if checked["frequency"] is None:
             raise MeasurementError(f"the ring does not run in the check at {vforce:.4f} V")
         measured = checked["frequency"] * UI - 1
         note(f"check: free-running offset {measured * 100:.4f} % at vctrl_force {vforce:.4f} V")
         if abs(measured - offset) <= tolerance:
             return {"vforce": vforce, "kvco": slope, "frequency": checked["frequency"],
-                    "last_rise": checked["last_rise"], "wave": checked["wave"]}
+                    "last_rise": checked["last_rise"]}
         vforce += (target - checked["frequency"]) / slope
     raise MeasurementError(f"free-running offset {measured * 100:.3f} % after {checks} check runs")
 
