@@ -282,10 +282,12 @@ locked files beside it and an empty HOME, took 1752 s of wall time and
 configurations; all four planted faults were caught. The longest bench at one
 corner was the loop at ff_cold, 643 CPU s. The commits after it change the
 documents, the pending reasons, the datasheet template and its generated
-datasheet, the lock plot, the description of the lane_check row, and the
-logic and flow benches, which now print their CPU time as well; of these
-only the two benches were run again (`signoff sim` of commit 557aee3), and
-the rest were not through CI.
+datasheet, the lock plot, the description of the lane_check row, the logic
+and flow benches, which now print their CPU time as well, and the trim in
+`benches/cdr_bench.py`, which lost an unused parameter. Of these the logic
+and flow benches were run again (`signoff sim` of commit 557aee3), and the
+ripple bench at tt after the trim's change (`signoff sim` of commit 58142f5,
+44.24 ps as in CI); they were not through CI.
 
 The real-number model (`model/`, described in `model/README.rst`) takes its
 parameters from block runs at the same corner in `benches/characterise.py`,
