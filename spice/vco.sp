@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* vco.sp  four-stage differential ring with output buffer
+* vco.sp  four-stage differential ring with its clock buffer
 * ----------------------------------------------------------------------
 .subckt vco vtn vcn vpl vbn en outp outn vdd vss
 
@@ -16,11 +16,8 @@ xmei enb  en   vss vss sg13_lv_nmos w=0.5u l=0.13u              $ enable inverte
 xmep enb  en   vdd vdd sg13_lv_pmos w=1u   l=0.13u              $ enable inverter
 xmh  r4p  enb  vss vss sg13_lv_nmos w=1u   l=0.13u              $ overpowers one load, off leakage negligible
 
-* output buffer
-xbuf r4p  r4n  bufp bufn vbn vdd vss mcml_buf                    $ unit MCML buffer, light load on the ring
-xbuf2 bufp bufn outp outn vbn vdd vss vco_buf                    $ restores the full swing for the clock users
-xw9  bufp vss cparasitic c=2f
-xw10 bufn vss cparasitic c=2f
+* clock buffer to the clock users
+xbuf r4p  r4n  outp outn vbn vdd vss vco_buf
 
 * wiring
 xw1 r1p vss cparasitic c=3f
