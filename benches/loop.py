@@ -14,6 +14,7 @@ from cdr_bench import RELEASE, UI, BenchError, Corner, MeasurementError, note, r
 from measure.bits import align, errors
 from measure.clock import (NotLocked, edge_index, jitter_pp, last_period, lock, lock_error_pct, phase_ui,
                            release_state)
+from measure.divide import divide_errors
 from measure.edges import bits_at, crossings
 from measure.power import mean_power
 from measure.prbs import prbs7
@@ -23,6 +24,7 @@ AFTER_RELEASE_UI = 460
 LOCK_WINDOW_UI = 50
 FINAL_UI = 150
 RELEASE_PERIODS = 3         # ring periods that give its rate at release
+DIV64_LEAST = 2             # div64_out periods due in the window, at least
 
 # The loop starts with ckp this late of its lock phase, so that every
 # corner acquires; 0.5 UI would put the falling-edge sampler on the
@@ -73,7 +75,7 @@ def measure_run(corner, wave, bits, data_start, stop):
     phase = phase_ui(after, UI, data_start)
     ring = crossings(time, wave["ckp"] - wave["ckn"], 0.0, "rise")
     ring = ring[ring >= final[0]]
-    return {
+    figures = {
         "lock_ui": acquired["lock_ui"],
         "lock_errors": lock_errors,
         "retime_errors": errors(received, index, bits, latency, first, last),
@@ -84,6 +86,30 @@ def measure_run(corner, wave, bits, data_start, stop):
         "final_phase_ui": float(np.mean(phase[-FINAL_UI:])),
         "lock_ckp_phase_ui": wrapped(np.mean(phase_ui(ring, UI, data_start))),
     }
+    return figures, acquired["lock_time"]
+
+
+def divider_errors(corner, wave, div64_rises, start):
+    """clk_q and div64_out periods that do not hold 4 and 64 ring periods, from start to the end of the run.
+
+    Returns the two counts; the div64_out count is None where the window
+    holds fewer than DIV64_LEAST of its periods.
+    """
+    time = wave["time"]
+    ring = crossings(time, wave["ckp"] - wave["ckn"], 0.0, "rise")
+    clock = crossings(time, wave["clk_q"], corner.vdd / 2, "rise")
+    quarter = divide_errors(ring, clock, 4, start, time[-1])
+    note(f"clk_q from {start * 1e9:.1f} ns: {quarter['periods']} periods of "
+         f"{sorted(set(quarter['counts'].tolist()))} ring periods, {quarter['missing']} missing")
+    # periods due as divide_errors counts them
+    due = (np.count_nonzero((ring >= start) & (ring <= time[-1])) - 1) // 64 - 1
+    if due < DIV64_LEAST:
+        note(f"div64_out from {start * 1e9:.1f} ns: {due} periods due, too few to judge")
+        return quarter["errors"], None
+    div64 = divide_errors(ring, div64_rises, 64, start, time[-1])
+    note(f"div64_out from {start * 1e9:.1f} ns: {div64['periods']} periods of "
+         f"{sorted(set(div64['counts'].tolist()))} ring periods, {div64['missing']} missing")
+    return quarter["errors"], div64["errors"]
 
 
 def model_lock(corner, params, wave, trim, transistor_ui):
@@ -117,12 +143,19 @@ def main():
         lambda: bench.trimmed_run(corner, RATE_OFFSET, bits, stop, START_DISTANCE_UI, nodes=lane_replay.SAVED),
         lambda: characterise.characterise(corner))
 
-    result = measure_run(corner, wave, bits, trim["data_start"], stop)
+    result, locked_from = measure_run(corner, wave, bits, trim["data_start"], stop)
     for name, value in result.items():
         report(name, value)
     # lane_test on the run's own clk_q and data_q, its counter scanned out at the end
     lane = lane_replay.replay(corner.folder, wave["time"], wave["clk_q"], wave["data_q"], corner.vdd, schedule)
     report("lane_errors", lane["count"], digits=6)
+
+    # ring periods in each clk_q and div64_out period from lock, or from
+    # release where the loop does not lock
+    quarter, div64 = divider_errors(corner, wave, lane["div64_rises"], locked_from)
+    report("divide_errors", quarter, digits=6)
+    if div64 is not None:
+        report("div64_errors", div64, digits=6)
 
     model_lock(corner, params, wave, trim, result["lock_ui"])
     report("free_offset_pct", trim["free_offset"] * 100)
@@ -132,11 +165,16 @@ def main():
     # the start must be an acquisition from the planned distance
     distance = wrapped(result["start_phase_ui"] - result["final_phase_ui"])
     report("start_distance_ui", distance)
+    failures = []
     if not START_BAND_UI[0] <= distance <= START_BAND_UI[1]:
-        raise BenchError(f"the loop started {distance:+.3f} UI from its final phase, outside "
-                         f"{START_BAND_UI[0]} to {START_BAND_UI[1]} UI; LOCK_PHASE_UI of {corner.name} "
-                         f"in benches/cdr_bench.py is {bench.LOCK_PHASE_UI[corner.name]} UI against "
-                         f"{result['lock_ckp_phase_ui']:.4f} UI measured")
+        failures.append(f"the loop started {distance:+.3f} UI from its final phase, outside "
+                        f"{START_BAND_UI[0]} to {START_BAND_UI[1]} UI; LOCK_PHASE_UI of {corner.name} "
+                        f"in benches/cdr_bench.py is {bench.LOCK_PHASE_UI[corner.name]} UI against "
+                        f"{result['lock_ckp_phase_ui']:.4f} UI measured")
+    if div64 is None:
+        failures.append(f"the run after {locked_from * 1e9:.1f} ns holds too few div64_out periods to judge")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":
