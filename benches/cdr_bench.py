@@ -159,7 +159,9 @@ def macro(outputs_load=50e-15):
 # ----------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------
-WORKERS = 3                 # ngspice runs at once within one bench, one thread each
+# ngspice runs at once within one bench, one thread each; WAVCDR_WORKERS
+# lowers it where the machine is shared
+WORKERS = int(os.environ.get("WAVCDR_WORKERS", "3"))
 OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 
 

@@ -90,15 +90,19 @@ def read_table(path, columns, least=1):
 
 
 def read_vco(folder):
-    """Ring frequency at the forced control voltages of the vco bench, sorted by vctrl."""
+    """Ring frequency at the forced points of the vco bench, sorted by vctrl.
+
+    The bench writes 0 for a point at which the ring does not run; those
+    points come back with running false.
+    """
     path = pathlib.Path(folder) / "vco_curve.txt"
     table = read_table(path, 3, least=4)
-    if sorted(table[:, 0].astype(int).tolist()) != [0, 1, 2, 3]:
-        raise CurveError(f"{path}: expected one row for each of the runs 0 to 3")
-    if np.any(table[:, 2] <= 0):
-        raise CurveError(f"{path}: a run gave no frequency")
+    if sorted(table[:, 0].tolist()) != list(range(len(table))):
+        raise CurveError(f"{path}: expected one row for each of the points 0 to {len(table) - 1}")
+    if np.any(table[:, 2] < 0):
+        raise CurveError(f"{path}: a negative frequency")
     order = np.argsort(table[:, 1])
-    return {"vctrl": table[order, 1], "frequency": table[order, 2] * 1e9}
+    return {"vctrl": table[order, 1], "frequency": table[order, 2] * 1e9, "running": table[order, 2] > 0}
 
 
 def read_pump(folder):
@@ -230,8 +234,13 @@ def draw_vco(spec, out, corners=CORNERS):
     curves = {corner: read_vco(bench_folder(spec, "vco", corner)) for corner in corners}
     plt, shape, (axis,) = figure()
     for corner, curve in curves.items():
-        axis.plot(curve["vctrl"], curve["frequency"] / 1e9, "o-", color=COLOURS[corner],
+        running = curve["running"]
+        axis.plot(curve["vctrl"][running], curve["frequency"][running] / 1e9, "o-", color=COLOURS[corner],
                   markersize=3, linewidth=1, label=corner)
+        axis.plot(curve["vctrl"][~running], np.zeros(np.count_nonzero(~running)), "x", color=COLOURS[corner],
+                  markersize=6)
+    if any(np.any(~curve["running"]) for curve in curves.values()):
+        axis.plot([], [], "x", color="grey", label="ring stopped")
     for bound in (0.85, 1.15):
         axis.axhline(bound, color="grey", linewidth=0.5, linestyle="--")
     axis.set_xlabel("vctrl forced through the test path (V)")

@@ -327,8 +327,9 @@ def records_table(sheet, bench, names):
 CAPTIONS = {
     "vco": ("ring frequency curve",
             "The ring frequency against the control voltage forced through the test path is shown below, "
-            "from the vco bench of the {run}. The points are the four runs of the bench (0.3 V, 0.45 vdd, its "
-            "lock-point estimate and vdd - 0.3 V), and the dashed lines mark 0.85 and 1.15 GHz."),
+            "from the vco bench of the {run}. The points are the seven forced runs of the bench from 0.3 V "
+            "to vdd - 0.3 V, counted on the ring's own stage nodes. A cross on the axis marks a point at "
+            "which the ring does not run, and the dashed lines mark 0.85 and 1.15 GHz."),
     "pump": ("pump current curve",
              "The pump currents over the control window are shown below, from the pump bench of the {run}. "
              "The lines are Ip, a fifth of the converter current, from a static sweep. The markers are the "

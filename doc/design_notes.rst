@@ -630,6 +630,17 @@ The failures met in the whole-loop benches are listed below.
        fails when the held ring settles more than 0.1 % off. The loop and
        ripple benches still release at the window's rate; the ring's
        settling belongs to its rebuild.
+   * - The vco bench read 3.68 GHz as fmax at ff_cold (clean-clone CI run
+       of commit 4a205eb), where the forced ring had stopped.
+     - The block deck counted crossings of the buffered clock, which still
+       crosses zero on a few millivolts of residue once the ring's stages
+       have stopped.
+     - The bench runs the whole macro in test mode and reads a frequency
+       only from the ring's own stage nodes, over a window in which every
+       period crosses in ring order and every node swings at least 0.25
+       of vdd - vref. The ring_running row counts the forced points that
+       fail this, and the bench fails when either end of the window gives
+       no frequency.
 
 6. Detector layout
 ==================
@@ -803,8 +814,19 @@ Found in the block runs and not yet answered:
   zone.
 
 - The ring has a second mode near 3.6 GHz, from vctrl 0.66 V up at ff_cold
-  and after a control step from 0.8 to 0.9 V at tt. The vco bench's fmax of
-  3.60 GHz at ff_cold is that mode.
+  and after a control step from 0.8 to 0.9 V at tt.
+- In the whole macro in test mode at ff_cold the ring started from rest
+  runs only at 0.3 V of the seven forced points. At 0.42 V it has grown to
+  0.16 of vdd - vref by 18 ns after a start at 3 ns, and from 0.54 V up its
+  stage nodes fall to about 3 mV peak to peak (vco bench).
+- The quarter-rate divider does not divide by 4 on the ring's own clock:
+  clk_q holds 1, 2 or 3 ring periods at every forced point where the ring
+  runs, at tt and at ff_cold (vco bench divide_errors).
+- The whole-macro vco bench gives 70.7 ps and 1.54 % at tt for the 40 mV
+  step at the die, against 41.7 ps and 0.72 % from the block deck that it
+  replaced. The ring's last stage and ckp give the same phase there (70.9
+  and 69.3 ps in one pair of runs), so the difference lies in the ring's
+  surroundings in the macro, not in the clock buffer.
 - At ff_cold the pulse charges that the loop bench takes from the control
   node's step (7.3 fC up, 4.7 fC down) are more than twice those of a pulse
   through the detector clocked by the ring's waveform (2.8 and 2.7 fC), so

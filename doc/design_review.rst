@@ -284,7 +284,9 @@ run does not exist yet are marked as pending, and their fixes are the plan's.
      - Stage gain near 3 at every corner, a swing reference that does not
        fall with temperature, a bounded fast path, and frequency counted
        on the ring's nodes only at full swing.
-     - pending: vco bench rows for least swing and dead periods.
+     - ring_running row (vco bench, frequency on the ring's own nodes in
+       ring order); pending: least swing at full swing and dead periods
+       after a control step.
    * - P2
      - The ring's clock reaches its loads at 0.225 V with 210 ps edges, and
        the quarter-rate divider miscounts at every corner (div64_out
@@ -292,8 +294,8 @@ run does not exist yet are marked as pending, and their fixes are the plan's.
      - serious
      - A tapered limiting clock buffer, the divider on the buffered clock,
        and the block benches clocked through it.
-     - pending: qrate divide errors, div64_out's period in the loop bench,
-       lane_check.
+     - vco_divide, loop_divide and div64_ratio rows, lane_check; pending:
+       qrate divide errors.
    * - P3
      - The ring gains 37 to 45 ps in 10 ns after a 40 mV supply step; the
        ring bias amplifier's offset follows vdd.

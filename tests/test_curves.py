@@ -100,11 +100,18 @@ def test_run_folder_of_either_layout(tmp_path):
 # ----------------------------------------------------------------------
 def test_vco_points_sorted_in_hertz():
     curve = curves.read_vco(CASES / "spec" / "vco" / "tt")
-    assert curve["vctrl"].tolist() == pytest.approx([0.3, 0.5, 0.54, 0.9])
-    assert curve["frequency"].tolist() == pytest.approx([0.4e9, 0.7e9, 0.76e9, 1.3e9])
+    assert curve["vctrl"].tolist() == pytest.approx([0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9])
+    assert curve["frequency"].tolist() == pytest.approx([0.4e9, 0.55e9, 0.7e9, 0.85e9, 1.0e9, 1.15e9, 1.3e9])
+    assert curve["running"].all()
 
 
-def test_vco_refuses_missing_run_and_failed_window(tmp_path):
+def test_vco_stopped_point_is_not_running():
+    curve = curves.read_vco(CASES / "spec" / "vco" / "ff_cold")
+    assert curve["running"].tolist() == [True] * 6 + [False]
+    assert curve["vctrl"][~curve["running"]] == pytest.approx([1.02])
+
+
+def test_vco_refuses_missing_point_and_negative_frequency(tmp_path):
     path = tmp_path / "vco_curve.txt"
     path.write_text("0 0.3 0.4\n1 0.9 1.3\n2 0.54 0.76\n")
     with pytest.raises(CurveError):
@@ -113,6 +120,9 @@ def test_vco_refuses_missing_run_and_failed_window(tmp_path):
     with pytest.raises(CurveError):
         curves.read_vco(tmp_path)
     path.write_text("0 0.3 0.4\n0 0.9 1.3\n2 0.54 0.76\n3 0.5 0.7\n")
+    with pytest.raises(CurveError):
+        curves.read_vco(tmp_path)
+    path.write_text("0 0.3 0.4\n1 0.9 1.3\n2 0.54 0.76\n4 0.5 0.7\n")
     with pytest.raises(CurveError):
         curves.read_vco(tmp_path)
 

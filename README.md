@@ -194,7 +194,8 @@ The other targets are listed in the table below.
 Every row of the specification is in `signoff/wavcdr.limits.toml`, an unchanged
 copy of the locked limits, included by `signoff/wavcdr.toml`. That file holds
 the benches, the rows of the project's own on the block budgets (loop gain and
-delay, filter, pump, ring supply step, quarter-rate interface and output
+delay, filter, pump, ring supply step, ring running over the window,
+divide ratios of clk_q and div64_out, quarter-rate interface and output
 buffer), the detector's layout, and the planted circuit fault. The drawn
 detector has its own configuration, `signoff/pd.toml`, of kind analog, which
 includes the locked `signoff/pd.limits.toml` and checks DRC, LVS and the
@@ -207,11 +208,11 @@ that of their ngspice process (`benches/cpu_seconds.sh`).
 
 | Bench | Kind | What it does | Figures | CPU at tt |
 |---|---|---|---|---|
-| loop | command | trim through the test path, ring from rest, loop released at 30 ns with ckp 0.40 UI late of its lock phase, 460 UI of PRBS7 from a 0.2 % rate offset; lane_test replayed in Icarus on the run's clk_q and data_q, its counter scanned out at the end; beside the loop run, the block runs of the model at the corner, then the model from the state at release | lock_ui, lock_errors, retime_errors, jitter_pp_ps, power_mw, lane_errors, model_lock_error_pct; records start_phase_ui, start_distance_ui, final_phase_ui, lock_ckp_phase_ui, model_lock_ui, release_offset_pct, vctrl_lock_v, kvco_ghz_per_v, free_offset_pct | 525 s (643 s at ff_cold) |
+| loop | command | trim through the test path, ring from rest, loop released at 30 ns with ckp 0.40 UI late of its lock phase, 460 UI of PRBS7 from a 0.2 % rate offset; lane_test replayed in Icarus on the run's clk_q and data_q, its counter scanned out at the end; beside the loop run, the block runs of the model at the corner, then the model from the state at release | lock_ui, lock_errors, retime_errors, jitter_pp_ps, power_mw, lane_errors, divide_errors, div64_errors, model_lock_error_pct; records start_phase_ui, start_distance_ui, final_phase_ui, lock_ckp_phase_ui, model_lock_ui, release_offset_pct, vctrl_lock_v, kvco_ghz_per_v, free_offset_pct | 525 s (643 s at ff_cold) |
 | gain | command | lock point from a three-point sweep; one up and one down pulse through the whole macro against a run with no transition; the control node's admittance | d_pct, loop_delay_ui, r1c1_ui, r1c2_ui; records d_up_pct, d_down_pct, q_up_fc, q_down_fc, phase_step_up_pct, phase_step_down_pct, r1_ohm, vctrl_lock_v, kvco_ghz_per_v | 263 s |
 | ripple | command | start at the lock phase, 30 mVpp 50 MHz ripple with 1 ns edges through the bond wire, 250 UI | jitter_pp_ps; record die_ripple_mv | 270 s |
 | spo | command | fixed-seed mismatch (8 samples): two trim runs, then one run that steps 40 data transitions across the retiming flip-flop's clock edge with the loop held, releases the loop at its lock phase and measures the sampling edge against the eye centre over one PRBS7 period | offset_ui; records edge_offset_ui, flip_flop_offset_ps | 215 to 324 s a sample |
-| vco | deck | control node forced through the test path to 0.3 V and vdd - 0.3 V, lock point estimated, ring from rest; at the lock point a supply 30 mV higher and a 40 mV supply step with a 1 ns edge, each against an undisturbed run | fmin_ghz, fmax_ghz, step_phase_ps, step_peak_pct, tail_v; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv | 154 s |
+| vco | command | the whole macro in test mode, seven forced control voltages from 0.3 V to vdd - 0.3 V, each with the ring from rest, counted on the ring's own stage nodes only while they cross in ring order at 0.25 of vdd - vref, and clk_q counted in ring periods; lock point from those points; at the lock point, with the supply at the die, a supply 30 mV higher and a 40 mV supply step with a 1 ns edge, each against an undisturbed run | fmin_ghz, fmax_ghz, stopped_points, divide_errors, step_phase_ps, step_peak_pct, tail_v; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv, least_swing_share | 185 s (signoff sim, not through CI) |
 | pump | deck | single half-period pulses through the detector's AND gates and output buffers at 0.3 V, mid-window and vdd - 0.3 V, charge against a neither run; static leakage and dummy tracking | charge_mismatch_pct, charge_error_pct, leak_pct, buffer_offset_mv; records q_up_fc, q_down_fc, ip_ua, delay_ps | 59 s |
 | pd | deck | extracted detector with its bias and loads, decision point by bisection, data edges 10 ps early and late | errors_10ps; records offset_ps, swing_v, clock_to_up_ps, clock_to_down_ps | 160 s |
 | stab | deck | loop gain of the MCML bias loop, the ring bias loop and the pump's dummy buffer over the window | mcml_pm_deg, ring_pm_deg, pump_pm_deg | 23 s |
@@ -222,7 +223,7 @@ that of their ngspice process (`benches/cpu_seconds.sh`).
 | flow | command, no corners | stock OpenROAD flow of lane_test at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | 100 s on two threads (signoff sim of commit 557aee3) |
 
 The whole-loop benches (`benches/loop.py`, `gain.py`, `ripple.py`,
-`spo.py`) share `benches/cdr_bench.py`. They find the control voltage
+`spo.py`) and the vco bench share `benches/cdr_bench.py`. They find the control voltage
 through the test path from a three-point sweep, whose levels run at once,
 and check runs, start the ring from rest with en, release the loop at 30 ns
 and feed PRBS7 (x^7 + x^6 + 1) from two 50 ohm sources with 60 ps edges at
@@ -264,6 +265,15 @@ follows.
 - The static phase offset is the retiming edge's mean position against the
   eye centre at the flip-flop's inputs plus that flip-flop's own decision
   point, found on the same mismatch sample with the loop held open.
+- The ring runs at a forced point when, from 18 ns on (15 ns after en
+  rises), every stage's differential crossings come in ring order in every
+  period (r1 to r4 rising, then r1 to r4 falling) and every stage node
+  swings at least 0.25 of the replica's reference vdd - vref peak to peak
+  in each period. Only then is a frequency read, from the first stage.
+- A divided clock's period holds the ring's rising edges after its first
+  rising edge and up to its second. Each period of clk_q that does not hold
+  exactly 4 ring periods, or of div64_out that does not hold exactly 64,
+  is an error, and so is each period missing from a divider that stops.
 
 The planted faults are listed in the table below. Each is a patch in
 `tests/faults/` applied by signoff to a copy of the project.
