@@ -212,7 +212,7 @@ that of their ngspice process (`benches/cpu_seconds.sh`).
 | gain | command | lock point from a three-point sweep; one up and one down pulse through the whole macro against a run with no transition; the control node's admittance | d_pct, loop_delay_ui, r1c1_ui, r1c2_ui; records d_up_pct, d_down_pct, q_up_fc, q_down_fc, phase_step_up_pct, phase_step_down_pct, r1_ohm, vctrl_lock_v, kvco_ghz_per_v | 263 s |
 | ripple | command | start at the lock phase, 30 mVpp 50 MHz ripple with 1 ns edges through the bond wire, 250 UI | jitter_pp_ps; record die_ripple_mv | 270 s |
 | spo | command | fixed-seed mismatch (8 samples): two trim runs, then one run that steps 40 data transitions across the retiming flip-flop's clock edge with the loop held, releases the loop at its lock phase and measures the sampling edge against the eye centre over one PRBS7 period | offset_ui; records edge_offset_ui, flip_flop_offset_ps | 215 to 324 s a sample |
-| vco | command | the whole macro in test mode, seven forced control voltages from 0.3 V to vdd - 0.3 V, each with the ring from rest, counted on the ring's own stage nodes only while they cross in ring order at 0.25 of vdd - vref, and clk_q counted in ring periods; lock point from those points; at the lock point, with the supply at the die, a supply 30 mV higher and a 40 mV supply step with a 1 ns edge, each against an undisturbed run | fmin_ghz, fmax_ghz, stopped_points, divide_errors, step_phase_ps, step_peak_pct, tail_v; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv, least_swing_share | 185 s (signoff sim, not through CI) |
+| vco | command | the whole macro in test mode, seven forced control voltages from 0.3 V to vdd - 0.3 V, each with the ring from rest, counted on the ring's own stage nodes only while they cross in ring order at 0.25 of vdd - vref, and clk_q counted in ring periods; lock point from those points; at the lock point, with the supply at the die, a supply 30 mV higher and a 40 mV supply step with a 1 ns edge, each against an undisturbed run | fmin_ghz, fmax_ghz, stopped_points, divide_errors, step_phase_ps, step_peak_pct, tail_v; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv, least_swing_share | 185 s (signoff sim of commit 4679ceb) |
 | pump | deck | single half-period pulses through the detector's AND gates and output buffers at 0.3 V, mid-window and vdd - 0.3 V, charge against a neither run; static leakage and dummy tracking | charge_mismatch_pct, charge_error_pct, leak_pct, buffer_offset_mv; records q_up_fc, q_down_fc, ip_ua, delay_ps | 59 s |
 | pd | deck | extracted detector with its bias and loads, decision point by bisection, data edges 10 ps early and late | errors_10ps; records offset_ps, swing_v, clock_to_up_ps, clock_to_down_ps | 160 s |
 | stab | deck | loop gain of the MCML bias loop, the ring bias loop and the pump's dummy buffer over the window | mcml_pm_deg, ring_pm_deg, pump_pm_deg | 23 s |
@@ -297,7 +297,11 @@ and flow benches, which now print their CPU time as well, and the trim in
 `benches/cdr_bench.py`, which lost an unused parameter. Of these the logic
 and flow benches were run again (`signoff sim` of commit 557aee3), and the
 ripple bench at tt after the trim's change (`signoff sim` of commit 58142f5,
-44.24 ps as in CI); they were not through CI.
+44.24 ps as in CI); they were not through CI. The vco bench of commit
+4679ceb, on the whole macro, replaces the block deck and was run with
+`signoff sim` at tt and ff_cold only. The loop bench's divider counts of
+commit 07c9f4b were run with `signoff sim` at tt only. Neither went through
+CI.
 
 The real-number model (`model/`, described in `model/README.rst`) takes its
 parameters from block runs at the same corner in `benches/characterise.py`,
