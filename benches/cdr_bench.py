@@ -159,7 +159,9 @@ def macro(outputs_load=50e-15):
 # ----------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------
-WORKERS = 3                 # ngspice runs at once within one bench, one thread each
+# ngspice runs at once within one bench, one thread each; CDR_WORKERS
+# lowers it on a machine shared with other runs
+WORKERS = int(os.environ.get("CDR_WORKERS", "3"))
 OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 
 
@@ -206,6 +208,29 @@ def in_parallel(*tasks):
     with ThreadPoolExecutor(max_workers=min(WORKERS, len(tasks))) as pool:
         futures = [pool.submit(task) for task in tasks]
         return [future.result() for future in futures]
+
+
+def deck_parts(path):
+    """Netlist and control lines of a block deck, without its title line and .end."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    try:
+        begin, end = lines.index(".control"), lines.index(".endc")
+    except ValueError:
+        raise BenchError(f"{path} has no .control section")
+    return "\n".join(lines[1:begin]), "\n".join(lines[begin + 1:end])
+
+
+def printed_figures(log, names):
+    """Figures that a deck printed as "name = number", by name."""
+    figures = {}
+    for line in pathlib.Path(log).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
+            try:
+                figures[fields[0]] = float(fields[2])
+            except ValueError:
+                raise MeasurementError(f"{log} printed {line.strip()!r}")
+    return figures
 
 
 def ring_frequency(time, clock_p, clock_n, start, stop, least=4):

@@ -8,7 +8,8 @@ import numpy as np
 
 import cdr_bench as bench
 import model_run
-from cdr_bench import MCML_SWING, UI, BenchError, Corner, MeasurementError, note
+import ring_clock as replay
+from cdr_bench import UI, BenchError, Corner, MeasurementError, note
 from measure.edges import crossings
 from measure.response import phase_advance
 from measure.waveform import read_wrdata
@@ -22,7 +23,7 @@ from measure.waveform import read_wrdata
 # has to slew between levels; it still drifts by a few 0.1 % for tens of
 # ns, so every frequency is read in the same window.
 RING_LEVELS = 7
-RING_EN = 1e-9
+RING_EN = replay.RING_EN
 RING_SETTLE = 20e-9
 RING_WINDOW = 6e-9
 RING_WIDE_WINDOW = 10e-9   # for a ring too slow to show two rising edges in RING_WINDOW
@@ -45,33 +46,10 @@ FIT_TOLERANCE = 0.1        # rms misfit as a share of the peak advance
 
 
 def ring_netlist(corner):
-    high, low = corner.vdd, corner.vdd - MCML_SWING
     points = [(0.0, "level"), (PULSE_START, "level"), (PULSE_START + PULSE_EDGE, "level + height"),
               (PULSE_START + PULSE_WIDTH, "level + height"), (PULSE_START + PULSE_WIDTH + PULSE_EDGE, "level")]
     control = " ".join(f"{t * 1e12:.3f}p {{{value}}}" for t, value in points)
-    return "\n".join([
-        ".param level=0.5 height=0",
-        bench.supply(corner),
-        "xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias",
-        "xmb ib_mcml vbn vdd 0 mcml_bias",
-        "xv2i vctrl ib_conv vtn vtp vcp vdd 0 v2i",
-        "xringb vctrl vtn vtp ib_ring vpl vcn vdd 0 vco_bias",
-        "xvco vtn vcn vpl vbn en ckp ckn vdd 0 vco",
-        "xpump upp upn dnp dnn vtn vtp vcp vctrl test_en ib_pump vdd 0 pump",
-        "vtest test_en 0 0",
-        f"vupp upp 0 {low}", f"vupn upn 0 {high}", f"vdnp dnp 0 {low}", f"vdnn dnn 0 {high}",
-        bench.cmos_step("en", "en", 0.0, corner.vdd, RING_EN),
-        f"vcontrol csrc 0 pwl({control})",
-        f"rcontrol csrc vctrl {bench.FORCE_IMPEDANCE}",
-        # clock users: detector buffers, divider and rclk buffer
-        *[f"xl{k} ckp ckn l{k}p l{k}n vbn vdd 0 mcml_buf" for k in range(1, 6)],
-        "xdiv halfn half ckp ckn half halfn vbn vdd 0 mcml_dff",
-        "xrclk ckp ckn rclk vbn vdd 0 mcml2cmos",
-        "crclk rclk 0 50f",
-        *[f"xw_{node} {node} 0 cparasitic c={load}" for node, load in
-          (("ckp", "20f"), ("ckn", "20f"), ("vctrl", "10f"), ("vbn", "30f"), ("vtn", "15f"),
-           ("vtp", "10f"), ("vpl", "15f"), ("vcn", "15f"))],
-    ])
+    return ".param height=0\n" + replay.ring_netlist(corner, f"pwl({control})")
 
 
 def settled_frequency(wave):
@@ -234,14 +212,11 @@ def fit_ring_response(times, advance, grid, step, start):
 # gives one pulse whose charge is the integral of the pump's current into
 # vctrl around it.
 #
-# The clock is the ring's own output at the lock point, as its first four
-# harmonics stretched to 1 GHz and fed through 50 ohm. In the loop the
-# detector sees that small, rounded clock (about 0.27 V differential with
-# 230 ps from 20 to 80 %), and its decision point and delays depend on
-# it. Sine sources keep the time step free of the breakpoints that a
-# copied waveform would set.
-CLOCK_HARMONICS = 4
-CLOCK_SAMPLES = 256
+# The clock is the ring's own last stage at the lock point, replayed at
+# exactly 1 GHz into vco_buf with every other clock user of the macro on
+# ckp and ckn, so the detector sees the small, rounded clock of the loop
+# and its decision point and delays follow from it. Sine sources keep the
+# time step free of the breakpoints that a copied waveform would set.
 FIRST_EDGE = 2e-9
 SPACING = 2e-9
 QUIET = (0.2e-9, 1.6e-9)
@@ -254,52 +229,23 @@ CURVE_LIMIT = 1.3          # a partial pulse larger than this share of a full on
 
 
 def ring_clock(wave):
-    """Harmonics of one period of the ring's clock, each side, from its rising crossing.
-
-    The period runs between the last two rising crossings before
-    RING_SETTLE. Each side is its mean and CLOCK_HARMONICS terms
-    (amplitude, phase in degrees) of amplitude x sin(2 pi k t / T + phase).
-    """
-    time = wave["time"]
-    rises = crossings(time, wave["ckp"] - wave["ckn"], 0.0, "rise")
+    """Harmonics of r4p and r4n over the last whole periods before RING_SETTLE."""
+    rises = crossings(wave["time"], wave["r4p"] - wave["r4n"], 0.0, "rise")
     rises = rises[(rises >= RING_SETTLE - RING_WIDE_WINDOW) & (rises <= RING_SETTLE)]
-    if rises.size < 2:
-        raise MeasurementError("the ring shows no whole period to copy its clock from")
-    first, last = rises[-2], rises[-1]
-    instants = first + (last - first) * np.arange(CLOCK_SAMPLES) / CLOCK_SAMPLES
-    sides = []
-    for side in ("ckp", "ckn"):
-        spectrum = np.fft.rfft(np.interp(instants, time, wave[side])) / CLOCK_SAMPLES
-        terms = [(2 * abs(spectrum[k]), float(np.degrees(np.arctan2(spectrum[k].real, -spectrum[k].imag))))
-                 for k in range(1, CLOCK_HARMONICS + 1)]
-        sides.append({"mean": float(spectrum[0].real), "terms": terms})
-    return sides
+    return replay.last_stage(wave, rises)
 
 
-def detector_netlist(corner, centres, level, clock):
-    def source(name, side):
-        nodes = [f"{name}s"] + [f"{name}_h{k}" for k in range(1, CLOCK_HARMONICS)] + ["0"]
-        lines = []
-        for k, (amplitude, phase) in enumerate(side["terms"], 1):
-            offset = side["mean"] if k == 1 else 0.0
-            lines.append(f"v{name}{k} {nodes[k - 1]} {nodes[k]} sin({offset:.5f} {amplitude:.5f} {k}g 0 0 {phase:.3f})")
-        return lines
-
+def detector_netlist(corner, centres, level, clock, shift=0.0):
     return "\n".join([
         f".param hold={level:.5f}",
         f"vsup vdd 0 {corner.vdd}",
         "xbias vdd 0 ib_mcml ib_ring ib_conv ib_pump bias",
         "xmb ib_mcml vbn vdd 0 mcml_bias",
-        *source("ckp", clock[0]),
-        *source("ckn", clock[1]),
-        "rckp ckps ckp 50",
-        "rckn ckns ckn 50",
+        replay.clock_path(clock, shift),
         bench.data_sources(corner, None, 0.0, centres=centres),
         "xpd din_p din_n ckp ckn upp upn dnp dnn rdp rdn vbn vdd 0 pd",
         "xrdata rdp rdn rdata vbn vdd 0 mcml2cmos",
         "crdata rdata 0 50f",
-        "xqdata rdp rdn qdata vbn vdd 0 mcml2cmos",
-        "cqdata qdata 0 5f",
         "xpump upp upn dnp dnn vtn vtp vcp pout test_en ib_pump vdd 0 pump",
         "vsense pout vctrl 0",
         "xv2i vctrl ib_conv vtn vtp vcp vdd 0 v2i",
@@ -308,6 +254,13 @@ def detector_netlist(corner, centres, level, clock):
         "vhold hold_src 0 {hold}",
         "rhold hold_src vctrl 1k",
         "vtest test_en 0 0",
+        # other clock users
+        "xqrate ckp ckn rdp rdn clk_q data_q vbn vdd 0 qrate",
+        "cclkq clk_q 0 10f",
+        "cdataq data_q 0 10f",
+        ".ic v(xqrate.half)={vdd} v(xqrate.halfn)={0.75*vdd}",
+        "xrclk ckp ckn rclk vbn vdd 0 mcml2cmos",
+        "crclk rclk 0 50f",
         *[f"xw_{node} {node} 0 cparasitic c={load}" for node, load in
           (("ckp", "20f"), ("ckn", "20f"), ("upp", "5f"), ("upn", "5f"), ("dnp", "5f"), ("dnn", "5f"),
            ("rdp", "10f"), ("rdn", "10f"), ("vctrl", "10f"), ("vbn", "30f"), ("vtn", "15f"),
@@ -315,7 +268,13 @@ def detector_netlist(corner, centres, level, clock):
     ])
 
 
-def detector_runs(corner, name, offsets, levels, clock):
+def clock_shift(corner, level, clock):
+    """Shift of the replay that puts the rising crossings of ckp - ckn at whole UI."""
+    centres = FIRST_EDGE + np.array([-FULL, SPACING + FULL])
+    return replay.phase_run(corner, "detector_phase", lambda shift: detector_netlist(corner, centres, level, clock, shift))
+
+
+def detector_runs(corner, name, offsets, levels, clock, shift):
     """One run per hold level with a transition at each offset from a rising clock edge."""
     clock_edges = FIRST_EDGE + SPACING * np.arange(len(offsets))
     centres = clock_edges + np.asarray(offsets)
@@ -324,7 +283,7 @@ def detector_runs(corner, name, offsets, levels, clock):
     for index, level in enumerate(levels):
         steps += [f"alterparam hold={level:.5f}", "reset", f"tran 5p {stop:.4g} 0 10p",
                   f"wrdata {name}_{index}.txt v(ckp) v(ckn) v(din_p) v(din_n) i(vsense)"]
-    folder = bench.run(corner, name, detector_netlist(corner, centres, levels[0], clock), "\n".join(steps))
+    folder = bench.run(corner, name, detector_netlist(corner, centres, levels[0], clock, shift), "\n".join(steps))
     return [pulse_charges(read_wrdata(folder / f"{name}_{index}.txt", ["ckp", "ckn", "dp", "dn", "current"]),
                           centres) for index in range(len(levels))]
 
@@ -467,7 +426,8 @@ def characterise(corner):
 
     # detector decision and resolution at the lock point
     clock = pulse["clock"]
-    coarse = detector_runs(corner, "pd_coarse", np.concatenate([[-FULL], COARSE, [FULL]]), [lock], clock)[0]
+    shift = clock_shift(corner, lock, clock)
+    coarse = detector_runs(corner, "pd_coarse", np.concatenate([[-FULL], COARSE, [FULL]]), [lock], clock, shift)[0]
     pulses = coarse["pulses"]
     early, late = pulses[0], pulses[-1]
     full_up, full_down = early["charge"], -late["charge"]
@@ -476,7 +436,7 @@ def characterise(corner):
                                                       [p["charge"] for p in pulses], least)
     low, high = errors[last_up], errors[first_down]
     fine = detector_runs(corner, "pd_fine", low + (high - low) * np.arange(1, FINE_POINTS + 1) / (FINE_POINTS + 1),
-                         [lock], clock)[0]
+                         [lock], clock, shift)[0]
     pulses = pulses + fine["pulses"]
     errors = [p["error"] for p in pulses]
     charges = [p["charge"] for p in pulses]
@@ -492,7 +452,7 @@ def characterise(corner):
 
     # pump over the window
     window = [0.3, 0.5 * corner.vdd, corner.vdd - 0.3]
-    runs = detector_runs(corner, "pump_window", [-FULL, FULL], window, clock)
+    runs = detector_runs(corner, "pump_window", [-FULL, FULL], window, clock, shift)
     pump = [(lock, full_up, full_down)]
     for level, result in zip(window, runs):
         pump.append((level, result["pulses"][0]["charge"], -result["pulses"][1]["charge"]))

@@ -10,7 +10,6 @@ pd bench: decision point and 10 ps resolution of the phase detector
 .param vlo  = {0.75*vdd}
 .param tdel = 0
 .param tedge = 60p
-.param tck   = 40p
 
 vdd   vdd  0 {vdd}
 xbias vdd  0 ib_mcml ib_ring ib_conv ib_pump bias
@@ -22,10 +21,22 @@ xdr   ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u
 * ----------------------------------------------------------------------
 * Clock, 1 GHz, rising crossings at whole nanoseconds
 * ----------------------------------------------------------------------
-vckp  ckps 0 pulse({vlo} {vhi} {1n-tck/2} {tck} {tck} {500p-tck} 1n)
-vckn  ckns 0 pulse({vhi} {vlo} {1n-tck/2} {tck} {tck} {500p-tck} 1n)
-rckp  ckps ckp 50
-rckn  ckns ckn 50
+* benches/pd.py writes ring_clock.sp into the run folder: the ring's last
+* stage at the corner, replayed at exactly 1 GHz into vco_buf, which
+* drives ckp and ckn, phased so that ckp - ckn rises at whole nanoseconds.
+.include ring_clock.sp
+
+* the other clock users of the macro, and the clock wires
+xqrate ckp ckn rdp rdn clk_q data_q vbn vdd 0 qrate
+cclkq  clk_q  0 10f
+cdataq data_q 0 10f
+xrclk  ckp ckn rclk vbn vdd 0 mcml2cmos
+crclk  rclk   0 50f
+xwckp  ckp    0 cparasitic c=20f
+xwckn  ckn    0 cparasitic c=20f
+
+* The MCML divider would start metastable from the operating point.
+.ic v(xqrate.half)={vdd} v(xqrate.halfn)={0.75*vdd}
 
 * ----------------------------------------------------------------------
 * Data, edges tdel after the clock's rising crossings at 2, 4, 6, 8 ns
@@ -58,11 +69,9 @@ xwu2  upn 0 cparasitic c=5f
 xwd1  dnp 0 cparasitic c=5f
 xwd2  dnn 0 cparasitic c=5f
 
-* retimed data to the rdata buffer and the quarter-rate interface
+* retimed data to the rdata buffer; the quarter-rate interface is above
 xrc1  rdp rdn rdo1 vbn vdd 0 mcml2cmos
-xrc2  rdp rdn rdo2 vbn vdd 0 mcml2cmos
 xco1  rdo1 0 cparasitic c=10f
-xco2  rdo2 0 cparasitic c=10f
 xwr1  rdp 0 cparasitic c=10f
 xwr2  rdn 0 cparasitic c=10f
 
@@ -214,6 +223,9 @@ foreach side -1 1
   if tstop < 9.99e-9
     set fail = 1
   end
+  if $side > 0
+    wrdata pd_clock.txt v(ckp) v(ckn)
+  end
 
   * decision point against the clock crossing at the pins, from the
   * area under each normalised edge over 1.8 to 2.2 ns
@@ -267,7 +279,5 @@ else
     echo "clock_to_down_ps = $clock_to_down"
   end
 end
-* CPU time of this run
-shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

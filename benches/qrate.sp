@@ -2,8 +2,6 @@ qrate bench: data_q against the falling edge of clk_q
 * ----------------------------------------------------------------------
 * qrate.sp  quarter-rate interface testbench
 * ----------------------------------------------------------------------
-.include ../spice/qrate.sp
-
 vdd vdd 0 {vdd}
 
 * ----------------------------------------------------------------------
@@ -16,18 +14,24 @@ xconv ib_conv ib_conv 0 0 sg13_lv_nmos w=2u l=1u
 xpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u
 
 * ----------------------------------------------------------------------
-* Ring clock, 1 GHz at MCML levels
+* Ring clock, 1 GHz, rising crossings at whole nanoseconds
 * ----------------------------------------------------------------------
-vckp ckp_source 0 pulse({0.75*vdd} {vdd} 1n 30p 30p 470p 1n)
-vckn ckn_source 0 pulse({vdd} {0.75*vdd} 1n 30p 30p 470p 1n)
-rckp ckp_source ckp 50
-rckn ckn_source ckn 50
+* benches/qrate.py writes ring_clock.sp into the run folder: the ring's
+* last stage at the corner, replayed at exactly 1 GHz into vco_buf, which
+* drives ckp and ckn, phased so that ckp - ckn rises at whole nanoseconds.
+.include ring_clock.sp
+
+* the other clock users of the macro, and the clock wires
+xrclk ckp ckn rclk vbn vdd 0 mcml2cmos
+crclk rclk 0 50f
+xwckp ckp  0 cparasitic c=20f
+xwckn ckn  0 cparasitic c=20f
 
 * ----------------------------------------------------------------------
 * Retimed data
 * ----------------------------------------------------------------------
 * PRBS7 bits change on the rising clock edges, starting at 1 ns, and are
-* retimed on the falling edge by a detector flip-flop, as S2 is.
+* retimed on the falling edge by the detector's own flip-flop S2.
 vdp dp_source 0 pwl(
 + 0 {vdd}  8n {vdd}  8.03n {0.75*vdd}  14n {0.75*vdd}  14.03n {vdd}  15n {vdd}
 + 15.03n {0.75*vdd}  20n {0.75*vdd}  20.03n {vdd}  22n {vdd}  22.03n {0.75*vdd}  26n {0.75*vdd}
@@ -82,7 +86,20 @@ vdn dn_source 0 pwl(
 + 155.03n {0.75*vdd}  156n {0.75*vdd}  156.03n {vdd}  159n {vdd}  159.03n {0.75*vdd})
 rdp dp_source dp 50
 rdn dn_source dn 50
-xs2 dp dn ckn ckp rdp rdn vbn vdd 0 mcml_dff
+xwdp dp 0 cparasitic c=10f
+xwdn dn 0 cparasitic c=10f
+
+* The pump is left out, since its inputs load only the detector's output
+* buffers and not the clock.
+xpd  dp dn ckp ckn upp upn dnp dnn rdp rdn vbn vdd 0 pd
+xwu1 upp 0 cparasitic c=5f
+xwu2 upn 0 cparasitic c=5f
+xwd1 dnp 0 cparasitic c=5f
+xwd2 dnn 0 cparasitic c=5f
+
+* retimed data to the rdata buffer and the divider's capture flop
+xrdata rdp rdn rdata vbn vdd 0 mcml2cmos
+crdata rdata 0 50f
 xwrp rdp 0 cparasitic c=10f
 xwrn rdn 0 cparasitic c=10f
 
@@ -132,8 +149,9 @@ xcmx  moutx 0 cap_cmim w=5.8u l=5.8u
 
 .control
 set num_threads=1
-save v(vdd) v(vddx) v(clk_q) v(data_q) v(mip) v(min) v(mout) v(mipx) v(minx) v(moutx)
-tran 5p 150n
+save v(vdd) v(vddx) v(clk_q) v(data_q) v(mip) v(min) v(mout) v(mipx) v(minx) v(moutx) v(ckp) v(ckn) v(r4p) v(r4n)
+tran 5p 130n
+wrdata qrate_clock.txt v(r4p) v(r4n) v(ckp) v(ckn) v(clk_q)
 
 * ----------------------------------------------------------------------
 * Edge by edge
@@ -153,8 +171,8 @@ let rises = 0
 let falls = 0
 let dq_min = 1
 let dq_max = -1
-let i = 4000
-while i lt 29200
+let i = 2000
+while i lt 25200
   if (clk[i] ge 0) & (clk[i+1] lt 0)
     let tf = time[i] + 5e-12 * clk[i] / (clk[i] - clk[i+1])
     let index = floor((tf - 1.95e-9)/1e-9)
@@ -258,7 +276,5 @@ if m2c_ok
 else
   echo "BENCH: mcml2cmos delay outside its window, no figures"
 end
-* CPU time of this run
-shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

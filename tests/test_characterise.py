@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import pathlib
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -151,16 +152,23 @@ def test_resolution_curve_refuses_bad_full_pulses():
         characterise.resolution_curve([-30e-12, 30e-12], [8e-15, -3e-15], 0.0, 4e-15, 3e-15)
 
 
-def test_ring_clock_harmonics_from_the_rising_crossing():
-    # the differential clock crosses upwards where angle is a whole turn;
-    # the second harmonic is common to both sides
-    time = np.arange(0.0, 20e-9, 2e-12)
+def ring_stage(time):
+    """The ring's last stage; r4p - r4n crosses upwards where angle is a whole turn.
+
+    The second harmonic is common to both sides.
+    """
     angle = 2 * np.pi * (time - 0.3e-9) / 1.002e-9
     common = 0.004 * np.cos(2 * angle)
-    wave = {"time": time,
-            "ckp": 1.05 + 0.06 * np.sin(angle) + 0.005 * np.sin(3 * angle) + common,
-            "ckn": 1.05 - 0.07 * np.sin(angle) + common}
-    positive, negative = characterise.ring_clock(wave)
+    return {"time": time,
+            "r4p": 1.05 + 0.06 * np.sin(angle) + 0.005 * np.sin(3 * angle) + common,
+            "r4n": 1.05 - 0.07 * np.sin(angle) + common}
+
+
+def test_ring_clock_harmonics_from_the_rising_crossing():
+    wave = ring_stage(np.arange(0.0, 20e-9, 2e-12))
+    clock = characterise.ring_clock(wave)
+    positive, negative = clock["sides"]
+    assert clock["period"] == pytest.approx(1.002e-9, rel=1e-5)
     assert positive["mean"] == pytest.approx(1.05, abs=1e-4)
     assert negative["mean"] == pytest.approx(1.05, abs=1e-4)
     amplitudes = [[a for a, _ in side["terms"]] for side in (positive, negative)]
@@ -174,9 +182,21 @@ def test_ring_clock_harmonics_from_the_rising_crossing():
 
 def test_ring_clock_needs_a_whole_period():
     time = np.arange(0.0, 20e-9, 2e-12)
-    wave = {"time": time, "ckp": np.full_like(time, 1.1), "ckn": np.full_like(time, 1.0)}
+    wave = {"time": time, "r4p": np.full_like(time, 1.1), "r4n": np.full_like(time, 1.0)}
     with pytest.raises(MeasurementError):
         characterise.ring_clock(wave)
+
+
+def test_detector_is_clocked_through_the_clock_path_with_every_clock_user():
+    clock = characterise.ring_clock(ring_stage(np.arange(0.0, 20e-9, 2e-12)))
+    corner = types.SimpleNamespace(vdd=1.2)
+    netlist = characterise.detector_netlist(corner, [2.1e-9, 4.2e-9], 0.6, clock, shift=-0.2e-9)
+    lines = netlist.splitlines()
+    assert "xclock r4p r4n ckp ckn vbn vdd 0 vco_buf" in lines
+    assert characterise.replay.clock_path(clock, -0.2e-9) in netlist
+    users = [line.split()[0] for line in lines if line.startswith("x") and " ckp ckn " in f" {line} "]
+    assert sorted(users) == ["xclock", "xpd", "xqrate", "xrclk"]
+    assert not [line for line in lines if line.split()[1:3] in (["ckps", "ckp"], ["ckns", "ckn"])]
 
 
 def test_ring_drift_follows_a_settling_ring():
