@@ -164,6 +164,18 @@ quarter-rate interface are listed below.
    * - Device comments after a star were read as device parameters.
      - In ngspice a star starts a comment only at the start of a line.
      - In-line comments use a dollar sign.
+   * - The pd and qrate benches met their rows while the lane replay of the
+       loop bench found clk_q divided by 1.54 to 6.75 in place of 4.
+     - Both benches clocked their blocks from ideal 0.3 V sources with 30
+       to 40 ps edges through 50 ohm. The ring's last stage through vco_buf
+       gives ckp - ckn only 0.22 to 0.27 V peak to peak with 232 to 238 ps
+       from 20 to 80 %.
+     - Both benches replay the ring's last stage at the corner into vco_buf
+       with every clock user of the macro on ckp and ckn, and the qrate
+       bench counts ring periods in every clk_q period (row qrate_divide).
+       On that clock clk_q holds two ring periods at tt and two to four at
+       ss_cold, and the extracted detector misses 4 of its 8 decisions at tt
+       and all 8 at ss_hot. The clock path itself is open.
 
 3. Ring, converter and loop filter
 ==================================

@@ -213,11 +213,11 @@ that of their ngspice process (`benches/cpu_seconds.sh`).
 | spo | command | fixed-seed mismatch (8 samples): two trim runs, then one run that steps 40 data transitions across the retiming flip-flop's clock edge with the loop held, releases the loop at its lock phase and measures the sampling edge against the eye centre over one PRBS7 period | offset_ui; records edge_offset_ui, flip_flop_offset_ps | 215 to 324 s a sample |
 | vco | deck | control node forced through the test path to 0.3 V and vdd - 0.3 V, lock point estimated, ring from rest; at the lock point a supply 30 mV higher and a 40 mV supply step with a 1 ns edge, each against an undisturbed run | fmin_ghz, fmax_ghz, step_phase_ps, step_peak_pct, tail_v; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv | 154 s |
 | pump | deck | single half-period pulses through the detector's AND gates and output buffers at 0.3 V, mid-window and vdd - 0.3 V, charge against a neither run; static leakage and dummy tracking | charge_mismatch_pct, charge_error_pct, leak_pct, buffer_offset_mv; records q_up_fc, q_down_fc, ip_ua, delay_ps | 59 s |
-| pd | deck | extracted detector with its bias and loads, decision point by bisection, data edges 10 ps early and late | errors_10ps; records offset_ps, swing_v, clock_to_up_ps, clock_to_down_ps | 160 s |
+| pd | command | the ring's last stage at the corner replayed into vco_buf, with every clock user of the macro on ckp and ckn; extracted detector with its bias and loads, decision point by bisection, data edges 10 ps early and late | errors_10ps; records offset_ps, swing_v, clock_to_up_ps, clock_to_down_ps, clock_swing_v, clock_edge_ps | 143 s (signoff sim of commit c5a9964) |
 | stab | deck | loop gain of the MCML bias loop, the ring bias loop and the pump's dummy buffer over the window | mcml_pm_deg, ring_pm_deg, pump_pm_deg | 23 s |
 | start | deck | supply ramps of 10 ns and 100 us with en low | settle_us | 25 s |
-| qrate | deck | data_q against clk_q falling, pattern check, MCML-to-CMOS duty cycle and a 40 mV supply step | dq_min_ns, dq_max_ns, pattern_errors, m2c_duty_pct, m2c_supply_ps | 104 s |
-| jtol | command | block runs of the model at the corner (forced ring sweep and control pulse, extracted detector and pump clocked by the ring's own waveform), then the model: 0.5 UIpp sinusoidal jitter at 1 MHz over 32768 bits after lock, 32 starts (16 phases, both signs of a 0.2 % offset), the largest tolerated amplitude at 1 MHz and a tolerance curve | errors; records worst_lock_ui, sj_max_uipp, d_model_pct | 160 s |
+| qrate | command | the ring's last stage replayed into vco_buf as for pd, PRBS7 retimed by the detector's own S2; data_q against clk_q falling, pattern check, ring periods in every clk_q period, MCML-to-CMOS duty cycle and a 40 mV supply step | dq_min_ns, dq_max_ns, pattern_errors, divide_errors, m2c_duty_pct, m2c_supply_ps; records clock_swing_v, clock_edge_ps | 193 s (signoff sim of commit c5a9964) |
+| jtol | command | block runs of the model at the corner (forced ring sweep and control pulse, extracted detector and pump clocked by the ring's own last stage through vco_buf), then the model: 0.5 UIpp sinusoidal jitter at 1 MHz over 32768 bits after lock, 32 starts (16 phases, both signs of a 0.2 % offset), the largest tolerated amplitude at 1 MHz and a tolerance curve | errors; records worst_lock_ui, sj_max_uipp, d_model_pct | 160 s |
 | logic | command, no corners | Verilator bench of lane_test on the model's clk_q and data_q (clean lane, one error, 300 errors, stuck low and high, scan against counter, div64_out), Icarus reset test | failures, reset_x | 39 s (signoff sim of commit 557aee3) |
 | flow | command, no corners | stock OpenROAD flow of lane_test at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | 100 s on two threads (signoff sim of commit 557aee3) |
 
@@ -264,6 +264,23 @@ follows.
 - The static phase offset is the retiming edge's mean position against the
   eye centre at the flip-flop's inputs plus that flip-flop's own decision
   point, found on the same mismatch sample with the loop held open.
+
+The pd and qrate benches (`benches/pd.py` and `qrate.py`, which write
+their decks from `benches/pd.sp` and `qrate.sp`) and the detector runs of the
+model clock their blocks with the ring's own clock, from
+`benches/ring_clock.py`. The ring is run with its bias, converter and
+replica loop, loaded as in the macro, at three control levels at once, and
+then at the level solved for 1 GHz (once more from that point when it lands
+more than 1 % off). Four whole periods of r4p and r4n before the end of that
+16 ns run become six harmonics a side, replayed by sine sources at exactly
+k GHz into vco_buf, which drives ckp and ckn with every clock user of the
+macro on them. A short run measures the clock path's delay, and the sources
+are shifted so that ckp - ckn rises at whole nanoseconds. Each bench checks
+that placement to within 5 ps in its own run and prints the clock's peak-to-peak
+swing and slower 20 to 80 % edge at the pins for the record. A ring that
+stops at a swept level, or does not reach 1 GHz inside the control window,
+fails the bench. The qrate bench counts the replayed ring's rising edges in
+every clk_q period after 10 ns (row qrate_divide).
 
 The planted faults are listed in the table below. Each is a patch in
 `tests/faults/` applied by signoff to a copy of the project.
