@@ -46,10 +46,10 @@ xw2   outn 0 cparasitic c=10f
 * the tail current and bal is the level where a ring cell crosses. The
 * cell under test takes bal on both inputs and drives the next cell's
 * inputs, as in the ring.
-xrep  bal bal rpo bal vtn vcn vpl vdd 0 vco_cell
+xrep  bal bal rpo bal vtn vcn vcn vpl vdd 0 vco_cell
 vin   inp bal dc 0 ac 1
-xcell inp bal cp cn vtn vcn vpl vdd 0 vco_cell
-xnext cp cn np nn vtn vcn vpl vdd 0 vco_cell
+xcell inp bal cp cn vtn vcn vcn vpl vdd 0 vco_cell
+xnext cp cn np nn vtn vcn vcn vpl vdd 0 vco_cell
 xw3   cp  0 cparasitic c=3f
 xw4   cn  0 cparasitic c=3f
 xw5   np  0 cparasitic c=3f

@@ -68,18 +68,18 @@ xwb   vbn 0 cparasitic c=50f
 * Ring bias loop
 * ----------------------------------------------------------------------
 * Opened in the same way at the amplifier's reference input xrb.vref, with
-* the converter at a forced control voltage and the eight ring load gates
-* and the feed-forward capacitor as the real load on vpl.
+* the converter at a forced control voltage and the ring's load gates (nine
+* slices) and the feed-forward capacitor as the real load on vpl.
 .param ringpos=0.5
 vctl  rctl 0 {0.3 + ringpos * (vdd - 0.6)}
 xconv rctl ib_conv vtn vtp vcp vdd 0 v2i
 xrb   rctl vtn vtp ib_ring vpl vcn vdd 0 vco_bias
 iring 0 xrb.vref dc 0 ac 0
 vrin  rin 0 {vdd - 0.2}
-xrc1  rin rin ro1 ro2 vtn vcn vpl vdd 0 vco_cell
-xrc2  rin rin ro3 ro4 vtn vcn vpl vdd 0 vco_cell
-xrc3  rin rin ro5 ro6 vtn vcn vpl vdd 0 vco_cell
-xrc4  rin rin ro7 ro8 vtn vcn vpl vdd 0 vco_cell
+xrc1  rin rin ro1 ro2 vtn vcn vcn vpl vdd 0 vco_cell
+xrc2  rin rin ro3 ro4 vtn vcn vcn vpl vdd 0 vco_cell
+xrc3  rin rin ro5 ro6 vtn vcn vcn vpl vdd 0 vco_cell
+xrc4  rin rin ro7 ro8 vtn vcn vcn vpl vdd 0 vco_cell size=3
 xwpl  vpl 0 cparasitic c=15f
 
 .control

@@ -7,9 +7,9 @@
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-* sel 0 and 1 force the window ends, sel 2 the probe point, sel 3 the
-* lock point undisturbed, sel 4 the lock point 30 mV higher throughout
-* and sel 5 a 40 mV supply step
+* sel 0 and 1 force the window ends, sel 2 the probe point, sel 6 the
+* quadratic's lock estimate, sel 3 the lock point undisturbed, sel 4 the
+* lock point 30 mV higher throughout and sel 5 a 40 mV supply step
 .param sel   = 0
 .param vlock = {0.45 * vdd}
 .param vf    = {sel == 0 ? 0.3 : (sel == 1 ? vdd - 0.3 : (sel == 2 ? 0.45 * vdd : vlock))}
@@ -72,15 +72,17 @@ let td = 24e-9
 let tstep = 5e-12
 
 * Runs in a fixed order: each run and its linearized copy make two plots,
-* so the disturbed runs read the undisturbed crossing times from tran8.
-foreach s 0 1 2 3 4 5
+* so the disturbed runs read the undisturbed crossing times from tran10.
+foreach s 0 1 2 6 3 4 5
   alterparam sel = $s
   if $s gt 2
     alterparam vlock = $vlock
   end
   reset
+  * At 0.3 V and ss_cold the ring runs near 0.13 GHz and starts about
+  * 8 ns after en, so the low end runs 60 ns for enough rising crossings.
   if $s = 0
-    tran 5p 40e-9
+    tran 5p 60e-9
   end
   if $s = 1
     tran 5p 25e-9
@@ -88,8 +90,13 @@ foreach s 0 1 2 3 4 5
   if $s = 2
     tran 5p 22e-9
   end
+  if $s = 6
+    tran 5p 22e-9
+  end
   if $s gt 2
-    tran 5p 35.5e-9
+    if $s lt 6
+      tran 5p 35.5e-9
+    end
   end
   linearize vdd outp outn xvco.xc1.tail xvco.xc2.tail xvco.xc3.tail xvco.xc4.tail
 
@@ -127,7 +134,7 @@ foreach s 0 1 2 3 4 5
   let ta = 12e-9
   let tb = 25e-9
   if $s = 0
-    let tb = 40e-9
+    let tb = 60e-9
   end
   if $s = 2
     let tb = 22e-9
@@ -202,6 +209,42 @@ foreach s 0 1 2 3 4 5
     let kvcov = 2 * qa * vlockv + qb
     set vlock = $&vlockv
     set kvco = $&kvcov
+    set fprobe = $&f1
+    set xbv = $&xb
+    set xcv = $&xc
+  end
+
+  * lock point, secant from the estimate to the nearest point across 1 GHz
+  * The curve bends both ways over the window (the converter saturates at
+  * the top, the ring slows sharply at the bottom at ss_cold), so the
+  * quadratic alone missed 1 GHz by 17 % there.
+  if $s = 6
+    let v6 = $vlock
+    let xb = $xbv
+    let fp = $fprobe
+    let vn = 0.3
+    let fn = $fmin
+    if f1 gt 1
+      if fp lt 1 and xb lt v6
+        let vn = xb
+        let fn = fp
+      end
+    else
+      let vn = $xcv
+      let fn = $fmax
+      if fp gt 1 and xb gt v6
+        let vn = xb
+        let fn = fp
+      end
+    end
+    if f1 lt 0 or abs(fn - f1) lt 1e-3
+      set failed = 1
+    else
+      let vlockv = v6 + (1 - f1) * (vn - v6) / (fn - f1)
+      let kvcov = (fn - f1) / (vn - v6)
+      set vlock = $&vlockv
+      set kvco = $&kvcov
+    end
   end
 
   * crossing list from 3 ns before the disturbance
@@ -223,17 +266,17 @@ foreach s 0 1 2 3 4 5
 
   * static supply response against the undisturbed run
   if $s = 4
-    let dsup = abs(f1 / tran8.fref - 1) * 100
+    let dsup = abs(f1 / tran10.fref - 1) * 100
     set supply = $&dsup
-    if f1 lt 0 or tran8.fref lt 0
+    if f1 lt 0 or tran10.fref lt 0
       set failed = 1
     end
   end
 
   * phase gained over the undisturbed run, positive when faster
-  if $s gt 4
-    let phi  = tran8.rc - clist
-    let after = (tran8.rc gt td) * (tran8.rc lt td + 10e-9)
+  if $s = 5
+    let phi  = tran10.rc - clist
+    let after = (tran10.rc gt td) * (tran10.rc lt td + 10e-9)
     if clist[29] lt td + 10e-9
       set failed = 1
     end
@@ -242,14 +285,14 @@ foreach s 0 1 2 3 4 5
   * supply step: worst phase in 10 ns and fastest 2 ns stretch
   if $s = 5
     let stepph = maximum(abs(phi) * after) * 1e12
-    let half = 0.5 / tran8.fref / 1e9
+    let half = 0.5 / tran10.fref / 1e9
     let m = floor(2e-9 / half + 0.5)
     let peak = 0
     let k = 0
     while k + m lt 30
-      let tk = tran8.rc[k]
-      if tk ge td and tran8.rc[k+m] le td + 10e-9
-        let rate = abs((phi[k+m] - phi[k]) / (tran8.rc[k+m] - tk)) * 100
+      let tk = tran10.rc[k]
+      if tk ge td and tran10.rc[k+m] le td + 10e-9
+        let rate = abs((phi[k+m] - phi[k]) / (tran10.rc[k+m] - tk)) * 100
         if rate gt peak
           let peak = rate
         end

@@ -321,6 +321,109 @@ filter are listed below.
        control-voltage pulse driven through 100 ohm into the converter's
        input, with no filter, and fit a dead time, an immediate share and
        three lags to it.
+   * - At ff_cold the ring decayed from rest at 0.5 and 0.55 V forced and
+       stayed still from 0.6 V to vdd - 0.3 V; at ff_cold with wcs
+       passives it never reached 1 GHz. Where it ran, each node swung 0.29
+       to 0.46 of vdd - vref (whole macro in test mode, en rising at 1 ns).
+     - The stage gain at the output crossing, near (gm/ID)(vdd - vref)/2
+       with loads close to saturation, fell to the square root of 2 as the
+       tail current rose (1.41 at ff_cold from 0.6 V, DC and AC run of one
+       cell at its balanced point). The swing reference, a bias current
+       through 40 kohm, was 187 to 261 mV at cold against 434 mV at ss_hot.
+     - Cross-coupled pair and new swing reference, in the rows below.
+   * - With a cross-coupled pair at half the tail current and the old
+       reference, the gain at the crossing was 1.97 to 2.55 at ff_cold.
+     - The reference at cold.
+     - A reference that does not fall at cold (rows below).
+   * - A 1 um by 1 um PMOS diode across 85 kohm gave a reference of 466 to
+       635 mV and held the ss_cold cells latched. With 16 um by 0.5 um
+       (352 to 410 mV) the nodes swung 0.52 (ff_cold, 0.3 V) to 0.77
+       (ss_hot, 0.78 V) of it, and fmax fell to 0.83 GHz at ss_hot.
+     - The triode loads run saturated at low current, so a node crawls the
+       last part of its swing; the last stage also drives the clock
+       buffer, about 17 fF a side; the latch and the 15 fF timing
+       capacitors slow the ring.
+     - Linear rppd loads beside the triode loads, a last cell of three
+       slices, no timing capacitors, a 12 um by 2 um diode across 83 kohm.
+   * - The swing reference moved from 187 to 227 mV over the window at
+       ss_cold.
+     - Only the swing copy was cascoded at vcn, and xmr ran in triode at
+       the window bottom.
+     - The input diode is cascoded in the same way.
+   * - A 22 kohm linear load raised the least share at ff_cold and 0.3 V
+       from 0.62 to 0.75, but the replica loop railed at the bottom of the
+       window at ss_cold.
+     - Iconv is 5.2 uA there, and the resistor alone drew more than the
+       slice at the full drop.
+     - 88 kohm a slice, about 75 % of the slice current there.
+   * - A replica scaled in width to half the slice set the ring's full
+       drop 1.22 to 1.29 times the reference (three steered cells, DC).
+     - Narrow devices do not scale with width.
+     - The replica is one slice, each device one finger of its ring copy
+       (0.98 to 1.00).
+   * - A last cell with three fingers a device swung 0.63 to 0.78 of the
+       reference on r4, against 0.71 to 0.93 with two wider fingers.
+     - Not traced further.
+     - Two fingers in every cell.
+   * - With the cross-coupled tail equal to the main tail the nodes swung
+       0.80 to 0.90 of the reference at the corners, but the macro drew
+       about 0.75 mA more at tt at 1 GHz, and 6 um pairs slowed the ring
+       by a quarter.
+     - The main pair must first cancel the held current, so a latched
+       cell needs much more current for the same frequency.
+     - Cross-coupled tail 0.95 of the main tail, 3.6 um input pair, tails
+       at 1.2 Iconv/2 a slice.
+   * - With the hold switch to vss the operating point failed at ss_cold at
+       vdd - 0.3 V with en low (whole macro).
+     - The switch took r4n and the first cell's tail to 0 V through the
+       pair.
+     - The switch sinks a tail copy instead.
+   * - The vco bench printed no figures at ss_cold.
+     - The ring runs at 0.12 GHz at 0.3 V there and gave fewer than four
+       rising crossings in 40 ns; then the quadratic through the window
+       ends and the probe put the lock point at 1.17 GHz.
+     - The low end runs 60 ns, and a probe run at the quadratic's estimate
+       is followed by a secant step (0.998 GHz at ss_cold).
+   * - After a 40 mV supply step the ring fell 103 ps behind in 10 ns at
+       ss_hot with 0.5 V forced, and 63 ps at the lock point (vco bench).
+     - A supply edge lifts vtn by about 1.3 mV, which raises the tail
+       current while Cff holds the loads' Vsg; the latched cell's
+       frequency falls with its swing, 2.6 % per 40 mV at a held vpl
+       against 0.7 % for the plain cell, until the slow replica loop
+       corrects it.
+     - Ring bias amplifier tail at about 3 uA (23.6 ps at ss_hot, vco
+       bench, before vcx); 4.5 uA left 49 degrees at ff_cold.
+   * - The start bench stopped with a time step too small at tt, 51 ns
+       into the 10 ns ramp, and at ff_cold; a 1 ns step limit or reltol
+       of 1e-4 moved the stop but did not remove it.
+     - The tails come up while the ring bias amplifier still holds the
+       loads off, and the held latches snapped with no load on their
+       nodes.
+     - The cross-coupled cascodes take their gate from vcx, which a
+       transmission gate connects to vcn only while en is high (start met,
+       0.18 to 0.29 us, bench unchanged).
+   * - With an NMOS pass switch alone fmax was 2.80 GHz at ss_cold. A PMOS
+       beside it in its own well at vcn stopped the start bench again at
+       tt.
+     - vcn sits above vdd - Vth there, so vcx stayed low at the top of the
+       window and the cross-coupled pairs were off.
+     - A PMOS with its well at vdd beside it (start met at every corner).
+   * - Still open: the nodes swing 0.77 to 0.95 of the reference over the
+       window at the four corners, under 0.8 from about 0.4 to 0.5 V at
+       tt, ss_hot and ff_cold, and 0.73 to 0.77 at ff_hot_low; the ring
+       stops for about 6 ns after a step of the control from 0.3 V to
+       vdd - 0.3 V (0.1 ns edge into the converter, no filter), as the
+       ring before did for 12 ns at tt; after the 40 mV supply step the
+       ring gains 42.4, 35.1, 33.7 and 59.0 ps in 10 ns (tt, ss_hot,
+       ss_cold, ff_cold, vco bench).
+     - The share is set by the triode loads' saturation near the full drop
+       at mid-window. On the control step Cff moves vpl to its new value
+       at once while vtn follows in about 4 ns and vcn in about 8 ns, so
+       the loads are up to four times too strong for the tail current and
+       the swing collapses. The supply figure moves by 10 ps with a few
+       mV of lock point at ss_hot, because the latched cell's frequency
+       falls with its swing.
+     - Open, listed in signoff/pending.
 
 4. Charge pump
 ==============

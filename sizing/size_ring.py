@@ -24,11 +24,8 @@ W_CONV, L_CONV = 20.0, 0.3
 W_PMOS = 20.0              # unit converter PMOS, checked below
 I_FLOOR = I_BIAS
 I_LOCK = 50e-6             # Iconv with the ring at 1 GHz, tt
-V_SWING = 0.4              # ring swing below vdd
-I_LOAD_SS = 80e-6          # fmax of 1.15 GHz plus 15 %, ss_cold
-VPL_MIN = 0.15             # lowest load gate the amplifier drives
+V_SWING = 0.43             # ring swing below vdd, tt
 I_CONV_TOP = 120e-6        # Iconv near the window top, ss_hot
-C_TIMING = 15e-15          # timing capacitor per ring output
 
 R1 = 1.2e3
 K_PUMP = 5
@@ -56,41 +53,67 @@ def res_factor(corner):
 # ----------------------------------------------------------------------
 # Ring cell
 # ----------------------------------------------------------------------
+# A cell is built of slices, each with TAIL_SCALE times half the old unit
+# tail and a cross-coupled tail of ALPHA times that. Ring cells have two slices. The
+# last cell has three, because it also drives the clock buffer's input
+# (about 17 fF a side against about 5 fF for the next cell's pair), and the
+# replica half-cell in the ring bias is one slice. The input pair is not
+# sliced.
+ALPHA = 0.95
+TAIL_SCALE = 1.2          # 1 GHz lower in the window, fmax 1.34 GHz at ss_hot
+SLICES, SLICES_OUT = 2, 3
+W_PAIR = 3.6               # 6 um slowed the ring by a quarter for the same swing
+W_LOAD_SLICE = 1.33        # vpl near 0.12 V at the top of the window, ss_hot
+L_RLIN_SLICE = 158.0       # linear load per slice, rppd w = 0.5 um
+I_FLOOR_SS = 5.2e-6        # Iconv at 0.3 V, ss_cold (forced runs)
+S_SS_COLD = 0.43           # swing reference, ss_cold
+
 ntt = Table("nmos", "tt")
 w_tail = round(width_um(ntt, 0.5, 0.3, 10, I_LOCK), 2)
-w_pair = round_up(width_um(ntt, 0.13, 0.3, 16, I_LOCK / 2), 0.5)
+w_slice_tail = round(TAIL_SCALE * w_tail / 2, 2)
+w_cc_tail = round(ALPHA * w_slice_tail, 2)
 
 # The tail cascode sits near weak inversion, so its Vgs stays low and the
 # tail keeps about 0.15 V of drain voltage under it.
 w_cascode = round_up(width_um(ntt, 0.3, 0.3, 14, I_LOCK), 2)
+w_slice_cascode = TAIL_SCALE * w_cascode / 2
+w_cc_cascode = ALPHA * w_slice_cascode
+w_cc = ALPHA * W_PAIR / 2
 
-pss = Table("pmos", "ss_cold")
-vsg_load = VDD["ss_cold"] - VPL_MIN
-id_03 = pss.at_vgs(0.13, 0.3, vsg_load)["id_a"]
-id_06 = pss.at_vgs(0.13, 0.6, vsg_load)["id_a"]
-id_swing = id_03 + (id_06 - id_03) * (V_SWING - 0.3) / 0.3
-w_load = round(I_LOAD_SS / id_swing * 2) / 2
+# The linear load must carry less than the slice's whole current at the
+# window bottom of ss_cold, or the replica loop rails and the swing falls
+# short of the reference there.
+r_lin_slice = L_RLIN_SLICE * RPPD_SQUARE / 0.5 * RES_SPREAD["ss_cold"]
+lin_share = S_SS_COLD / r_lin_slice / ((1 + ALPHA) * TAIL_SCALE * I_FLOOR_SS / 2)
 
-side_timing = round(cmim_side(C_TIMING), 1)
-
-print("ring cell")
-print(f"  tail unit    W = {w_tail:5.2f} um  L = 0.5 um   gm/ID 10 at {I_LOCK * 1e6:.0f} uA, tt")
-print(f"  input pair   W = {w_pair:5.2f} um  L = 0.13 um  gm/ID 16 at {I_LOCK * 5e5:.0f} uA, tt")
-print(f"  load         W = {w_load:5.2f} um  L = 0.13 um  {I_LOAD_SS * 1e6:.0f} uA at {V_SWING} V drop, vpl {VPL_MIN} V, ss_cold")
-print(f"  timing cap   {side_timing:.1f} x {side_timing:.1f} um  ({C_TIMING * 1e15:.0f} fF)")
-print(f"  tail cascode W = {w_cascode:5.2f} um  L = 0.3 um   gate vcn, about 0.1 V across at the top of the window, ss_cold")
-print("  tail headroom at the crossing (vdd - swing/2 - Vgs of the pair at Iconv/2)")
+print("ring cell, per slice unless noted")
+print(f"  main tail    W = {w_slice_tail:5.2f} um  L = 0.5 um   {TAIL_SCALE} Iconv/2")
+print(f"  cross tail   W = {w_cc_tail:5.2f} um  L = 0.5 um   {ALPHA} of the main tail")
+print(f"  tail cascode W = {w_slice_cascode:5.2f} um  L = 0.3 um   gate vcn")
+print(f"  cross casc.  W = {w_cc_cascode:5.2f} um  L = 0.3 um   gate vcx, vcn while en is high")
+print(f"  cross pair   W = {w_cc:5.2f} um  L = 0.13 um  {ALPHA} of half the input pair")
+print(f"  input pair   W = {W_PAIR:5.2f} um  L = 0.13 um  whole cell, two fingers")
+print(f"  triode load  W = {W_LOAD_SLICE:5.2f} um  L = 0.13 um")
+print(f"  linear load  rppd w = 0.5 um  l = {L_RLIN_SLICE:.1f} um  {r_lin_slice / 1e3:.0f} kohm at ss_cold, "
+      f"{lin_share * 100:.0f} % of the slice current at the window bottom (under 80 %)")
+print(f"  slices       {SLICES} a cell, {SLICES_OUT} in the last cell, 1 in the replica")
+print("  tail headroom at the crossing (vdd - 0.3 swing - Vgs of the last cell's pair at half its tail)")
 for corner in CORNERS:
     table = Table("nmos", corner)
-    vgs = vgs_at(table, 0.13, 0.3, I_LOCK / 2 / w_pair)
-    tail = VDD[corner] - V_SWING / 2 - vgs
+    vgs = vgs_at(table, 0.13, 0.3, 1.5 * TAIL_SCALE * I_LOCK / 2 / W_PAIR)
+    tail = VDD[corner] - 0.3 * V_SWING - vgs
     print(f"    {corner:8s} Vgs = {vgs:.3f} V  tail = {tail:.3f} V  (0.15 V or more)")
 
 # ----------------------------------------------------------------------
 # Ring bias
 # ----------------------------------------------------------------------
-r_swing = V_SWING / I_BIAS
-c_loads = 9 * Table("pmos", "tt").at_vgs(0.13, 0.3, 0.8)["cgg_f"] * w_load
+# The swing reference is a resistor in parallel with a long PMOS diode. The
+# resistor sets the drop at cold, where the diode's threshold is high; at
+# hot the diode takes the bias current and holds the drop near its Vsg, so
+# the reference does not fall at cold the way a bias current through a
+# resistor does.
+R_SWING_L = 150.0
+c_loads = 9 * Table("pmos", "tt").at_vgs(0.13, 0.3, 0.8)["cgg_f"] * W_LOAD_SLICE * SLICES
 c_ff = 0.7e-12   # 0.5 pF left 57 degrees of ring bias margin at ff_cold and 0.3 V
 c_vtn = 2e-12    # vtn pole near 4 ns, so a supply edge on the mirror drains stays small
 c_vcn = 0.5e-12
@@ -101,8 +124,9 @@ c_swing = 0.25e-12
 # settled step at once (vco bench pulse_response_pct, tt and ss_hot).
 R_FF = 4.9e3
 print("ring bias")
-print(f"  swing resistor  {r_swing / 1e3:.0f} kohm  rppd w = 0.5 um  l = {rppd_length(r_swing, 0.5):.1f} um")
-print(f"  swing cascode   W = 8.00 um  L = 0.3 um  (gate vcn, xmr keeps 0.14 V at the window bottom)")
+print(f"  swing resistor  {R_SWING_L * RPPD_SQUARE / 0.5 / 1e3:.0f} kohm  rppd w = 0.5 um  l = {R_SWING_L:.1f} um")
+print(f"  swing clamp     W = 12.00 um  L = 2 um  (four fingers, carries the bias current at hot)")
+print(f"  swing cascode   W = 8.00 um  L = 0.3 um  (gate vcn, as the input diode's own cascode)")
 print(f"  Ccs             {cmim_side(c_swing):.1f} x {cmim_side(c_swing):.1f} um  ({c_swing * 1e15:.0f} fF, vref to vdd)")
 # The copy runs at 2.5 times the converter's current density, which keeps
 # its drain load on vff small; Rf times that load sets how far vff lags vdd

@@ -4,17 +4,26 @@
 .subckt vco_bias vctrl vtn vtp ib vpl vcn vdd vss
 
 * input mirror
-* The swing current is cascoded at vcn, because the drain of xmr follows
-* vdd.
-xmb   ib    ib    vss   vss sg13_lv_nmos w=2u    l=1u          $ 10 uA diode
-xmr   nr    ib    vss   vss sg13_lv_nmos w=2u    l=1u          $ 10 uA through the swing resistor
-xmrk  vref  vcn   nr    vss sg13_lv_nmos w=8u    l=0.3u        $ wide, xmr keeps 0.14 V at the window bottom
-xmta  otail ib    vss   vss sg13_lv_nmos w=1u    l=4u          $ about 1.5 uA, keeps the loop slow
+* The diode and the swing copy are cascoded alike at vcn, so both drains
+* sit at the same voltage. With only the copy cascoded, xmr ran in triode
+* when vcn fell at the bottom of the window, and the swing reference moved
+* from 187 to 227 mV over the window at ss_cold.
+xmbk  ib    vcn   nb    vss sg13_lv_nmos w=8u    l=0.3u        $ as xmrk
+xmb   nb    ib    vss   vss sg13_lv_nmos w=2u    l=1u          $ 10 uA diode
+xmr   nr    ib    vss   vss sg13_lv_nmos w=2u    l=1u          $ 10 uA into the swing reference
+xmrk  vref  vcn   nr    vss sg13_lv_nmos w=8u    l=0.3u        $ wide, low Vgs at the window bottom
+xmta  otail ib    vss   vss sg13_lv_nmos w=2u    l=4u          $ about 3 uA; 1.5 uA left 61 to 103 ps of supply-step phase at ss_hot, 4.5 uA 49 degrees at ff_cold
 
 * swing reference
+* At cold the resistor sets the drop, because the diode's threshold is
+* high there; at hot the diode takes most of the bias current. The drop is
+* 0.37 to 0.47 V over the corners and crossings, lowest at ff, and no
+* lower at cold than at hot, where a bias current through a resistor alone
+* gave 0.19 V at ss_cold and 0.43 V at ss_hot.
 * Ccs keeps vref a fixed drop below vdd through a supply edge; without it
 * the drop grew by 19 mV during a 1 ns, 40 mV step at tt.
-xrs   vdd   vref  vss   rppd w=0.5u l=76.9u                    $ 40 kohm, 0.4 V below vdd at 10 uA
+xrs   vdd   vref  vss   rppd w=0.5u l=150u                     $ 83 kohm
+xmcl  vref  vref  vdd   vdd sg13_lv_pmos w=12u l=2u ng=4       $ long diode, low and steady threshold
 xccs  vdd   vref  cap_cmim w=12.9u l=12.9u                     $ Ccs, 0.25 pF, ten times the node's load to vss
 
 * tail cascode gate
@@ -25,13 +34,20 @@ xmvn  vcn   vcn   vss   vss sg13_lv_nmos w=1u    l=2u          $ as xmvn in the 
 xcvn  vcn   vss   cap_cmim w=18.3u l=18.3u                     $ 0.5 pF, holds vcn against the tail edges
 
 * replica half-cell
-xmrl  rep   vpl   vdd   vdd sg13_lv_pmos w=1.5u  l=0.13u       $ ring load copy
-xmrp  rep   vdd   rtail vss sg13_lv_nmos w=6u    l=0.13u ng=2  $ ring pair copy, fully on
-xmrc  rtail vcn   rtb   vss sg13_lv_nmos w=10u   l=0.3u  ng=2  $ unit tail cascode
-xmrt  rtb   vtn   vss   vss sg13_lv_nmos w=5.37u l=0.5u  ng=2  $ unit ring tail, Iconv
+* One slice of a ring cell, each device one finger of its ring copy, with
+* both pairs fully on. A copy scaled in width instead set the ring's full
+* drop 1.22 to 1.29 times the reference.
+xmrl  rep   vpl   vdd   vdd sg13_lv_pmos w=1.33u l=0.13u       $ triode load
+xrrl  vdd   rep   vss   rppd w=0.5u l=158u                     $ linear load
+xmrp  rep   vdd   rtail vss sg13_lv_nmos w=1.8u  l=0.13u       $ input pair
+xmrc  rtail vcn   rtb   vss sg13_lv_nmos w=6u    l=0.3u        $ tail cascode
+xmrt  rtb   vtn   vss   vss sg13_lv_nmos w=3.22u l=0.5u        $ main tail
+xmrx  rep   vdd   rxt   vss sg13_lv_nmos w=1.71u l=0.13u       $ cross-coupled pair
+xmrxk rxt   vcn   rxb   vss sg13_lv_nmos w=5.7u  l=0.3u        $ its cascode
+xmrxt rxb   vtn   vss   vss sg13_lv_nmos w=3.06u l=0.5u        $ its tail
 
 * amplifier
-xma1  pa    rep   otail vss sg13_lv_nmos w=4u    l=0.5u  ng=2  $ low vth at L = 0.5 um, input near vdd - 0.4 V
+xma1  pa    rep   otail vss sg13_lv_nmos w=4u    l=0.5u  ng=2  $ low vth at L = 0.5 um, input near vdd - 0.45 V
 xma2  pb    vref  otail vss sg13_lv_nmos w=4u    l=0.5u  ng=2  $ as xma1
 xma3  pa    pa    vdd   vdd sg13_lv_pmos w=2u    l=1u          $ mirror, under 1 uA; L = 1 um, vdd moves only the drains of xma6 and xma8
 xma4  pb    pb    vdd   vdd sg13_lv_pmos w=2u    l=1u          $ as xma3
