@@ -278,7 +278,7 @@ SWEEP_LEVELS = (0.35, 0.5, 0.65)
 # lock_ckp_phase_ui and fails when its start misses the planned distance.
 LOCK_PHASE_UI = {
     "tt":      0.034,
-    "ss_hot":  0.135,
+    "ss_hot":  0.045,
     "ss_cold": 0.040,
     "ff_cold": 0.022,
 }
@@ -297,7 +297,10 @@ def forced_run(corner, name, vforce, bits, nodes=(), stop=RELEASE):
         macro(),
         data_sources(corner, bits[:int(RELEASE / UI) + 2], DATA_START),
         cmos_step("en", "en", 0.0, corner.vdd, EN_RISE),
-        f"vtest test_en 0 {corner.vdd}",
+        # test_en as the loop run drives it, falling only at RELEASE: with a
+        # DC source here the ring started 0.58 ns later than in the loop
+        # run at ss_cold, and the start phase missed its window
+        cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE),
         f"vforce force_src 0 {vforce:.5f}",
         f"rforce force_src vctrl_force {FORCE_IMPEDANCE}",
     ])
@@ -371,7 +374,7 @@ def swept_point(corner, offset, bits):
     return solve(points, target)
 
 
-def trim(corner, offset, bits, checks=3, tolerance=0.0002):
+def trim(corner, offset, bits, checks=5, tolerance=0.0002):
     """Forced control voltage that puts the ring at (1 + offset) times the data rate.
 
     A sweep, then check runs that repeat the forced part of the loop run,
@@ -418,7 +421,7 @@ def released_macro(corner, vforce, data, ripple=None, held=False):
 
     With held the control node stays forced for the whole run.
     """
-    test = f"vtest test_en 0 {corner.vdd}" if held else cmos_step("test", "test_en", corner.vdd, 0.0, RELEASE)
+    test = cmos_step("test", "test_en", corner.vdd, corner.vdd if held else 0.0, RELEASE)
     return "\n".join([
         supply(corner, ripple),
         macro(),

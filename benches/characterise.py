@@ -27,6 +27,8 @@ RING_EN = replay.RING_EN
 RING_SETTLE = 20e-9
 RING_WINDOW = 6e-9
 RING_WIDE_WINDOW = 10e-9   # for a ring too slow to show two rising edges in RING_WINDOW
+RING_SLOW_STOP = 60e-9     # a ring too slow for RING_WIDE_WINDOW (0.1 GHz at ss_cold, 0.3 V) runs on to here
+RING_SLOW_WINDOW = 36e-9   # and is read over this window before RING_SLOW_STOP
 PULSE_START = RING_SETTLE
 PULSE_WIDTH = 0.5e-9
 PULSE_EDGE = 20e-12
@@ -62,20 +64,33 @@ def settled_frequency(wave):
                                     RING_SETTLE - RING_WIDE_WINDOW, RING_SETTLE, least=2)
 
 
-def ring_sweep(corner, levels):
-    """Ring frequency at each control level, each run from its own operating point."""
+def sweep_runs(corner, name, levels, stop):
+    """One run a level to stop, each from its own operating point."""
     steps = ["save ckp ckn vctrl"]
     for index, level in enumerate(levels):
         steps += [f"alterparam level={level:.5f}", "reset",
-                  f"tran 5p {RING_SETTLE:.4g} 0 20p",
-                  f"wrdata ring_sweep_{index}.txt v(ckp) v(ckn) v(vctrl)"]
-    folder = bench.run(corner, "ring_sweep", ring_netlist(corner), "\n".join(steps), klu=False)
+                  f"tran 5p {stop:.4g} 0 20p",
+                  f"wrdata {name}_{index}.txt v(ckp) v(ckn) v(vctrl)"]
+    folder = bench.run(corner, name, ring_netlist(corner), "\n".join(steps), klu=False)
+    return [read_wrdata(folder / f"{name}_{index}.txt", ["ckp", "ckn", "vctrl"]) for index in range(len(levels))]
+
+
+def ring_sweep(corner, levels):
+    """Ring frequency at each control level; a ring too slow for the window runs longer."""
+    waves = sweep_runs(corner, "ring_sweep", levels, RING_SETTLE)
     points = []
-    for index in range(len(levels)):
-        wave = read_wrdata(folder / f"ring_sweep_{index}.txt", ["ckp", "ckn", "vctrl"])
+    for level, wave in zip(levels, waves):
         late = wave["time"] >= RING_SETTLE - RING_WINDOW
         vctrl = float(np.mean(wave["vctrl"][late]))
-        frequency = settled_frequency(wave)
+        try:
+            frequency = settled_frequency(wave)
+        except MeasurementError as failure:
+            note(f"ring: vctrl {vctrl:.4f} V, {failure}; run on to {RING_SLOW_STOP * 1e9:.0f} ns")
+            slow = sweep_runs(corner, "ring_slow", [level], RING_SLOW_STOP)[0]
+            late = slow["time"] >= RING_SLOW_STOP - RING_WINDOW
+            vctrl = float(np.mean(slow["vctrl"][late]))
+            frequency = bench.ring_frequency(slow["time"], slow["ckp"], slow["ckn"],
+                                             RING_SLOW_STOP - RING_SLOW_WINDOW, RING_SLOW_STOP, least=2)
         points.append((vctrl, frequency))
         note(f"ring: vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
     return points

@@ -226,8 +226,10 @@ def sweep_run(corner, name, vforce, bits, toggles, stop, release=None, resumed=(
         level = 1 - level
         events.append((centre, level))
     events += list(resumed)
-    test = (f"vtest test_en 0 {corner.vdd}" if release is None
-            else bench.cmos_step("test", "test_en", corner.vdd, 0.0, release))
+    # test_en through the same source and 50 ohm as in the trim runs, so
+    # that the ring starts alike; it stays high where release is None
+    test = bench.cmos_step("test", "test_en", corner.vdd, corner.vdd if release is None else 0.0,
+                           RELEASE if release is None else release)
     netlist = "\n".join([
         bench.supply(corner),
         bench.macro(),

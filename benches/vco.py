@@ -10,7 +10,7 @@ import cdr_bench as bench
 from cdr_bench import BenchError, Corner, MeasurementError, note, report
 from measure.divide import divide_errors
 from measure.edges import crossings
-from measure.ring import NotRunning, running_frequency, supply_step
+from measure.ring import LEAST_PERIODS, NotRunning, running_frequency, supply_step
 
 POINTS = 7                  # forced control voltages, 0.3 V to vdd - 0.3 V
 # The window starts where the loop bench's trim window does, so a ring
@@ -87,10 +87,11 @@ def last_stage(wave, direction):
     return crossings(wave["time"], wave["r4p"] - wave["r4n"], 0.0, direction)
 
 
-def judged(wave, name):
+def judged(wave, name, least=LEAST_PERIODS):
     """Running frequency over the window, or None where the ring does not run."""
     try:
-        return running_frequency(wave["time"], stages(wave), reference(wave), WINDOW_START, wave["time"][-1])
+        return running_frequency(wave["time"], stages(wave), reference(wave), WINDOW_START, wave["time"][-1],
+                                 least=least)
     except NotRunning as failure:
         note(f"{name}: the ring does not run, {failure}")
         return None
@@ -103,12 +104,16 @@ def forced_point(corner, index, vforce):
     """One forced point from rest, run again longer where the divider check needs more periods."""
     name = f"point{index}"
     wave = ring_run(corner, name, vforce)
-    ring = judged(wave, name)
+    # A ring near 0.1 GHz shows one whole period in the window, so the
+    # first look takes one, and the longer run is judged in full.
+    ring = judged(wave, name, least=1)
     if ring is not None and ring["periods"] < DIVIDE_PERIODS:
         stop = WINDOW_START + (DIVIDE_PERIODS + 1.5) / ring["frequency"]
         note(f"{name}: {ring['periods']} periods in the window, run again to {stop * 1e9:.1f} ns")
         name += "_long"
         wave = ring_run(corner, name, vforce, stop=stop)
+        ring = judged(wave, name)
+    elif ring is not None:
         ring = judged(wave, name)
     point = {"vctrl": vforce, "tail": tail_low(wave), "ring": ring, "frequency": None}
     if ring is None:
