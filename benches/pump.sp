@@ -82,7 +82,7 @@ rhold vhs vctrl 1k
 .control
 set num_threads=1
 save vdd vsense#branch vrep#branch vpump#branch vctrl xpump.dummy upp upn dnp dnn
-set kpump = 5
+set kpump = 8
 set bad   = 0
 
 * ----------------------------------------------------------------------
@@ -115,7 +115,7 @@ echo "BENCH: pump supply $&isup uA in the neither state at mid-window"
 * ----------------------------------------------------------------------
 * Each run integrates the current into vctrl over 3 ns around the pulse,
 * from sample 1040 to 2240 of 2.5 ps. The neither run's integral is taken
-* off both pulse runs, and the same run's Iconv/5 gives Ip.
+* off both pulse runs, and the same run's Iconv/8 gives Ip.
 set emax = 0
 set mmax = 0
 set dmax = 0

@@ -87,20 +87,30 @@ def lock_level(corner, tag):
     The levels span the lock points of every corner; where they miss
     1 GHz the window ends are run as well.
     """
+    def counted(name, level):
+        # A ring too slow to count at a sweep level (0.35 V at ss_cold runs
+        # near 0.1 GHz) lies below every lock point and is dropped, as in
+        # the loop bench's sweep; the ring at the solved level must run.
+        try:
+            return ring_run(corner, name, level)
+        except MeasurementError as failure:
+            note(f"{name}: dropped from the sweep, {failure}")
+            return None
+
     def sweep(levels, first):
-        tasks = [lambda level=level, index=index: ring_run(corner, f"{tag}_sweep{first + index}", level)
+        tasks = [lambda level=level, index=index: counted(f"{tag}_sweep{first + index}", level)
                  for index, level in enumerate(levels)]
-        return bench.in_parallel(*tasks)
+        return [point for point in bench.in_parallel(*tasks) if point is not None]
 
     def reached(points):
         frequencies = [p["frequency"] for p in points]
-        return min(frequencies) <= 1 / UI <= max(frequencies)
+        return bool(frequencies) and min(frequencies) <= 1 / UI <= max(frequencies)
 
     points = sweep(bench.SWEEP_LEVELS, 0)
     if not reached(points):
         points += sweep((WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN), len(points))
     if not reached(points):
-        frequencies = [p["frequency"] for p in points]
+        frequencies = [p["frequency"] for p in points] or [0.0]
         raise MeasurementError(f"the ring does not reach {1 / UI / 1e9:.0f} GHz inside the control window: "
                                f"{min(frequencies) / 1e9:.4f} to {max(frequencies) / 1e9:.4f} GHz")
     level, _ = bench.solve(points, 1 / UI)

@@ -25,12 +25,13 @@ NAMES = ["ckp", "ckn", "d", "dbar", "c", "cbar", "rdp", "rdn"]
 # Trim
 # ----------------------------------------------------------------------
 # The ring's bias still settles after release: the held ring's rate falls
-# by 0.19 to 0.31 % from the check window of the loop runs to its settled
-# value, which it reaches some 5 to 15 ns later (eight samples at tt). A
+# by 0.09 to 0.13 % from the check window of the loop runs to its settled
+# value (eight samples at tt, with vcn's diode at Iconv; 0.19 to 0.31 %
+# with it at Iconv/4). A
 # rate offset that the loop has not yet taken in holds its phase off lock
 # for longer than the window, by about 0.2 UI per % on one sample, so the
 # trim aims the check window at the data rate plus SETTLING; the spread
-# leaves the settled ring within 0.08 % of the data rate.
+# leaves the settled ring within about 0.04 % of the data rate.
 #
 # The runs go in series, the first a short one at a level inside the lock
 # range of the samples at tt, each next one along the slope between the
@@ -42,7 +43,7 @@ FIRST_STOP     = 16e-9
 EARLY          = (10e-9, 16e-9)
 EARLY_EXCESS   = 0.003         # early rate over the check window's at tt
 SLOPE_GUESS    = 2.6e9         # Hz/V; 2.5 to 3.2 GHz/V over eight samples at tt
-SETTLING       = 0.0024
+SETTLING       = 0.0012
 TRIM_TOLERANCE = 0.0002
 NEAR           = 0.01
 TRIM_RUNS      = 4

@@ -11,8 +11,11 @@ VDD = {"tt": 1.2, "ss_hot": 1.08, "ss_cold": 1.08, "ff_cold": 1.32}
 RPPD_SQUARE = 260.0
 CMIM_AREA = 1.5e-15
 
-K_PUMP = 5
-W_DOWN = 64.0 / K_PUMP      # down source devices, 8 um at Iconv/8
+K_PUMP = 8
+# The down source keeps the width it had at Iconv/5, so it runs deeper in
+# weak inversion at Iconv/8; at 8 um (the same density) the up and down
+# charges differed by 10.2 % at the top of the window at ff_cold.
+W_DOWN = 12.8                # down source devices
 I_CONV = (40e-6, 120e-6)     # converter current over the window
 I_BIAS = 10e-6               # spare bias output ib
 W_UNIT = 20.0                # converter PMOS, ng = 4, L = 0.3 um

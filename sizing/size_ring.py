@@ -137,8 +137,10 @@ print(f"  Rf              {R_FF / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length
 print(f"  Cff             {cmim_side(c_ff):.1f} x {cmim_side(c_ff):.1f} um  ({c_ff * 1e15:.0f} fF)")
 print(f"  amplifier mirrors W = 2.00 um  L = 1 um  (vdd moves the drains of xma6 and xma8 only)")
 print(f"  Cvt             {cmim_side(c_vtn):.1f} x {cmim_side(c_vtn):.1f} um  ({c_vtn * 1e15:.0f} fF, vtn to vss)")
-print(f"  vcn copy        W = {W_PMOS / 4:.2f} um  L = 0.3 um  (Iconv/4)")
-print(f"  vcn diode       W = 1.00 um  L = 2 um  (tail drain near 0.15 V at the lock point)")
+# At Iconv rather than Iconv/4 the diode recovers vcn within about 10 ns
+# after en connects the cross-coupled cascodes (design notes, section 3).
+print(f"  vcn copy        W = {W_PMOS:.2f} um  L = 0.3 um  (Iconv)")
+print(f"  vcn diode       W = 4.00 um  L = 2 um  (tail drain near 0.15 V at the lock point)")
 print(f"  Ccn             {cmim_side(c_vcn):.1f} x {cmim_side(c_vcn):.1f} um  ({c_vcn * 1e15:.0f} fF)")
 print(f"  fast-path share Cff / (Cff + load gates) = {c_ff / (c_ff + c_loads):.2f}")
 

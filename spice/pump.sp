@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* pump.sp  current-steering charge pump, Ip = Iconv/5
+* pump.sp  current-steering charge pump, Ip = Iconv/8
 * ----------------------------------------------------------------------
 .subckt pump upp upn dnp dnn vtn vtp vcp vctrl test_en ib vdd vss
 
@@ -72,8 +72,8 @@ xui4 uoff   ufb    vdd    vdd sg13_lv_pmos w=2u   l=0.13u         $ as xui3
 * ----------------------------------------------------------------------
 * Up source
 * ----------------------------------------------------------------------
-xus  usrc   vtp    vdd    vdd   sg13_lv_pmos w=4u   l=0.3u        $ converter PMOS over 5, same finger density
-xuc  ucom   vcp    usrc   usrc  sg13_lv_pmos w=4u   l=0.3u        $ converter cascode over 5, own well
+xus  usrc   vtp    vdd    vdd   sg13_lv_pmos w=2.5u l=0.3u        $ converter PMOS over 8, d near 2 % at tt
+xuc  ucom   vcp    usrc   usrc  sg13_lv_pmos w=2.5u l=0.3u        $ converter cascode over 8, own well
 xsuo vctrl  uon    ucom   vdd   sg13_lv_pmos w=2u   l=0.13u       $ rail drive, 30 mV drop keeps the source saturated at the top
 xsud dummy  uoff   ucom   vdd   sg13_lv_pmos w=2u   l=0.13u       $ as xsuo
 xsuc vctrl  uoff   vctrl  vdd   sg13_lv_pmos w=1u   l=0.13u       $ opposite gate, cancels the switch's edge charge
@@ -83,8 +83,8 @@ xsuc vctrl  uoff   vctrl  vdd   sg13_lv_pmos w=1u   l=0.13u       $ opposite gat
 * ----------------------------------------------------------------------
 * A second converter copy feeds a low-voltage cascoded reference, whose
 * lower device sits at the down source's own drain voltage.
-xrs  rsrc   vtp    vdd    vdd   sg13_lv_pmos w=4u   l=0.3u        $ as xus
-xrk  rlevel vcp    rsrc   rsrc  sg13_lv_pmos w=4u   l=0.3u        $ as xuc
+xrs  rsrc   vtp    vdd    vdd   sg13_lv_pmos w=2.5u l=0.3u        $ as xus
+xrk  rlevel vcp    rsrc   rsrc  sg13_lv_pmos w=2.5u l=0.3u        $ as xuc
 xrl  rlevel rlevel rgate  vss   sg13_lv_nmos w=4u   l=1u          $ lifts the copy's drain near the up copy's, 0.6 to 0.8 V
 xrn  rdrain rgate  vss    vss   sg13_lv_nmos w=12.8u   l=0.5u ng=2   $ weak inversion, saturated at 0.18 V
 xrnk rgate  casc   rdrain vss   sg13_lv_nmos w=12.8u   l=0.3u        $ cascode, sets rdrain from casc, low DIBL

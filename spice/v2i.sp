@@ -35,8 +35,8 @@ xmcm vtn  vcp   pm   pm  sg13_lv_pmos w=20u l=0.3u  ng=4       $ as xmcd
 * each ring cell sit at the same drain voltage, set by vcr.
 xmnd nd   vtn   vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail
 xmnk vtn  vcr   nd   vss sg13_lv_nmos w=10u   l=0.3u ng=2      $ unit tail cascode
-xmvp vcr  vtp   vdd  vdd sg13_lv_pmos w=5u    l=0.3u           $ Iconv/4, uncascoded like its copy in vco_bias
-xmvn vcr  vcr   vss  vss sg13_lv_nmos w=1u    l=2u             $ tail drain near 0.15 V over the window
+xmvp vcr  vtp   vdd  vdd sg13_lv_pmos w=20u   l=0.3u ng=4      $ Iconv, uncascoded like its copy in vco_bias
+xmvn vcr  vcr   vss  vss sg13_lv_nmos w=4u    l=2u             $ tail drain near 0.15 V over the window
 xcvr vcr  vss   cap_cmim w=18.3u l=18.3u                       $ 0.5 pF, settles with vcn in vco_bias
 
 .ends v2i
