@@ -224,7 +224,7 @@ model (model/wavcdr_model.sv) drives clk_q and data_q. Its blocks and start
 come from benches/logic/model_tt.par, which benches/logic/model_params.py
 writes from the model.par that `signoff sim signoff/wavcdr.toml jtol --corner
 tt` leaves in its run folder. The model is released with the ring 0.2 % slow
-and the data 0.375 UI late, and the model harness locks 37 UI later from that
+and the data 0.375 UI late, and the model harness locks 41 UI later from that
 start. The testbench waits 400 UI before the first case.
 
 Errors are injected through the model's inject input, each on a serial bit
