@@ -56,8 +56,10 @@ let run = 0
 foreach ramp_end 10e-9 100e-6
   alterparam ramp=$ramp_end
   reset
+  * With a 2 ns step limit the fast ramp stopped with a time step too
+  * small at ff_cold (with vcn's diode at Iconv); 1 ns runs at every corner.
   if run eq 0
-    tran 1n 5.01u 0 2n
+    tran 0.5n 5.01u 0 1n
   else
     tran 10n 105u 0 20n
   end
