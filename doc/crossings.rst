@@ -48,15 +48,13 @@ runs every block bench except the whole-loop ones at these corners through
 2. Results
 ==========
 
-The figures below come from one `make crossings` run on commit e134a15, made
-while a CI run shared the machine. The pump and ring rows come from second
-runs of the pump and vco benches alone on commit 87e92fc. The first run's
-pump bench still took Ip as Iconv/8 after the pump had moved to Iconv/5 and
-read 54 to 164 % on pump_charge, and its vco bench did not finish within its
-10 minutes at ss_cold_typ while CI shared the machine, so signoff gave no ring
-figure at any crossing; the vco bench now has 20 minutes. The detector is simulated as its schematic in this
-configuration. Each cell gives the worst figure over the four crossings and
-the corner where it falls.
+The figures below come from one `make crossings` run of commit e4a81d5,
+with other benches sharing the machine (618 s for the spec group). The start
+bench's 1 ns step limit of the next commit was written while that run went
+on, so its start figures may come from either deck. The detector is simulated as its
+schematic in this configuration, clocked by the ring's own waveform at the
+crossing through the clock path. Each cell gives the worst figure over the
+four crossings and the corner where it falls.
 
 .. list-table::
    :header-rows: 1
@@ -76,27 +74,27 @@ the corner where it falls.
      - met at all four
    * - ring_bias_stability
      - 60 degrees or more
-     - 66.7 (ss_cold_bcs)
+     - 69.1 (ff_cold_wcs)
      - met at all four
    * - pump_buffer_stability
      - 60 degrees or more
-     - 72.0 (ss_cold_bcs)
+     - 71.9 (ss_cold_bcs)
      - met at all four
    * - startup
      - 1 us or less
-     - 0.33 (ss_cold_typ)
+     - 0.24 (ss_cold_typ)
      - met at all four
    * - pump_charge_match
      - 10 % or less
-     - 14.9 (ff_hot_low)
-     - missed at ff_hot_low; 6.4, 5.7 and 8.5 % at the others
+     - 17.6 (ff_hot_low)
+     - missed at ff_hot_low; 7.2, 6.2 and 8.5 % at the others
    * - pump_charge
      - 10 % or less
-     - 12.3 (ff_hot_low), 11.1 (ss_cold_bcs)
-     - missed at ff_hot_low and ss_cold_bcs; 8.9 and 6.0 % at the others
+     - 11.8 (ff_hot_low)
+     - missed at ff_hot_low; 5.2, 4.2 and 5.1 % at the others
    * - pump_leakage
      - 2 % or less
-     - 0.0024 (ff_hot_low)
+     - 0.0027 (ff_hot_low)
      - met at all four
    * - pump_buffer_offset
      - 10 mV or less
@@ -104,7 +102,7 @@ the corner where it falls.
      - met at all four
    * - data_q_delay
      - 1.0 ns or less
-     - 0.237 (ss_cold_bcs)
+     - 0.237 (ss_cold_typ)
      - met at all four
    * - data_q_launch
      - 0 ns or more
@@ -114,36 +112,49 @@ the corner where it falls.
      - 0 bits
      - 0
      - met at all four
+   * - qrate_divide
+     - 0 periods
+     - 0
+     - met at all four
    * - output_duty
      - 45 to 55 %
-     - 54.4 (ss_cold_bcs), 47.0 (ff_cold_wcs)
+     - 54.2 (ss_cold_bcs), 46.9 (ff_cold_wcs)
      - met at all four
    * - output_supply
      - 10 ps or less
-     - 14.9 (ss_cold_typ)
-     - missed at ss_cold_typ and ss_cold_bcs (14.5 ps), as at the locked
-       slow corners
+     - 13.8 (ss_cold_typ)
+     - missed at ss_cold_typ and ss_cold_bcs (13.5 ps), as at the locked slow corners
    * - vco_fmin
      - 0.85 GHz or less
-     - 0.740 (ff_hot_low)
-     - met at all four
+     - 0.746 (ff_hot_low)
+     - met at all four; 0.132, 0.148 and 0.269 GHz at ss_cold_typ, ss_cold_bcs and ff_cold_wcs
    * - vco_fmax
      - 1.15 GHz or more
-     - 1.399 (ff_hot_low)
+     - 1.402 (ff_cold_wcs)
+     - met at all four; 1.461, 1.596 and 1.559 GHz at the others
+   * - ring_running
+     - 0 points
+     - 0
+     - met at all four: the ring runs at all seven forced points
+   * - vco_divide
+     - 0 periods
+     - 0
      - met at all four
    * - ring_tail
      - 0.15 V or more
-     - 0.253 (ss_cold_typ)
+     - 0.214 (ss_cold_bcs)
      - met at all four
    * - ring_supply_phase
      - 30 ps or less
-     - 47.0 (ss_cold_bcs)
-     - missed at all four (40.3 to 47.0 ps), as at three locked corners
+     - 78.1 (ff_cold_wcs)
+     - missed at ff_cold_wcs and ff_hot_low (35.4 ps); 20.8 and 16.3 ps at ss_cold_typ and ss_cold_bcs
    * - ring_supply_peak
      - 0.4 % or less
-     - 0.97 (ff_cold_wcs)
-     - missed at all four (0.76 to 0.97 %), as at the locked corners
+     - 1.97 (ff_cold_wcs)
+     - missed at all four (1.02 to 1.97 %), as at the locked corners
 
-The misses and the runs still to be made are listed in `signoff/pending`
-(crossing_ring_supply, crossing_output_supply, crossing_pump). No block
-stopped working at a crossing.
+At ff_cold_wcs the ring, started from rest, runs at every forced point from
+0.269 GHz at 0.3 V to 1.402 GHz at vdd - 0.3 V, so it covers 0.85 to
+1.15 GHz there, and its lock point lies at 0.508 V (vco bench). The misses are
+listed in `signoff/pending` (crossing_ring_supply, crossing_output_supply,
+crossing_pump). No block stopped working at a crossing.

@@ -175,7 +175,20 @@ quarter-rate interface are listed below.
        bench counts ring periods in every clk_q period (row qrate_divide).
        On that clock clk_q holds two ring periods at tt and two to four at
        ss_cold, and the extracted detector misses 4 of its 8 decisions at tt
-       and all 8 at ss_hot. The clock path itself is open.
+       and all 8 at ss_hot.
+   * - On the replayed clock the divider did not divide by 4 and the
+       detector lost its 10 ps decisions (rows qrate_divide and detector).
+     - mcml_buf and one MCML stage drove about 100 fF a side (five detector
+       clock buffers, the divider's clock pairs, the rclk buffer, 20 fF of
+       wire) to 0.19 to 0.27 V peak to peak with 220 to 230 ps edges.
+     - vco_buf holds the whole clock path from the ring: four stages of one,
+       one, two and four unit currents into R_L, R_L, R_L/2 and R_L/4. On
+       the replayed clock it gives 0.50 to 0.60 V with 160 to 180 ps edges
+       (pd bench at ss_hot: 0.504 V, errors_10ps 0; qrate bench at ss_cold:
+       divide_errors 0). Three units in the last stage gave 0.49 V, nine
+       units in five stages 0.52 V with 361 ps of delay. The stage pole
+       near 2 GHz at ss_hot (chain gain 13.6 at DC, 6.05 at 1 GHz) keeps
+       the edges above 150 ps; the plan's 60 ps is not reached.
 
 3. Ring, converter and loop filter
 ==================================
@@ -436,6 +449,34 @@ filter are listed below.
        mV of lock point at ss_hot, because the latched cell's frequency
        falls with its swing.
      - Open, listed in signoff/pending.
+   * - After en the ring sped up by 1.2 % at tt and 2.4 % at ss_cold over
+       80 ns (loop bench's block runs), so the trim missed its 0.02 %
+       tolerance in three checks at ss_cold and the loop released there
+       slipped cycles for the whole run.
+     - When en rises, vcn charges the cross-coupled cascode gates and lost
+       50 mV; its diode at Iconv/4 (1 um by 2 um) took about 30 ns to bring
+       it back, and the ring's rate follows vcn.
+     - vcn's diode and copy, and the matching vcr pair in the converter,
+       run at Iconv (4 um by 2 um); vcn recovers in about 10 ns and the
+       ring's rate moves under 0.1 % from 16 to 80 ns at ss_cold
+       (block run of the ring bias, outside CI).
+   * - Answering a 20 mV, 0.5 ns pulse on the control node, the ring gains
+       its whole 30 ps step within 1 ns, loses 23 ps of it over the next
+       3 ns and regains it over 15 ns (tt, characterise's pulse run); at
+       ff_cold the loss is larger. The bang-bang loop sees the first step
+       and wanders with the rest.
+     - The fast path moves vpl with vctrl at once, while vtn, behind 2 pF,
+       follows over about 4 ns. Until it does, the replica's swing is off
+       and the amplifier pulls vpl back.
+     - Three attempts, outside CI, none kept: a fast path driven by vtn
+       with Cvt of 0.2 or 0.5 pF gives a monotone step, half of it 2 ns
+       after the pulse, but 45 to 47 ps of jitter at tt against 37 ps and
+       165 ps of supply-step phase against 64 ps; a lag of Rf with 0.15 to
+       0.3 pF to vdd, with Rf up to 1.4 times, Cff doubled, or half the
+       amplifier current each keep the loss; Rf at 0.75 times gave 36.6 ps
+       of loop jitter at ss_cold but 58 ps at tt and 70.8 ps at ff_cold,
+       and at 0.5 times 118 ps at ff_cold (loop bench, signoff sim). Open:
+       the loop jitter rows at the cold corners (signoff/pending).
 
 4. Charge pump
 ==============
@@ -552,6 +593,15 @@ The failures met in the charge pump are listed below.
      - The bench takes Iconv/5 from a copy with the 0.3 um cascode; at the
        locked corners pump_charge is then 7.0 to 12.8 % and
        pump_charge_match 6.8 to 9.7 %.
+   * - With the full-swing clock the loop dithered 68 ps at tt and 83 ps at
+       ff_cold (loop bench, signoff sim), against 40 ps.
+     - The detector now decides within a few ps, so each pulse is a whole
+       bang-bang step of d = 3.4 % at tt (gain bench).
+     - Ip back to Iconv/8 (the copies 2.5 um wide), d 2.14 % at tt. The
+       down source keeps its 12.8 um: at 8 um, its own density, the charges
+       differed by 10.2 % at ff_cold. Switches scaled by 5/8 as well
+       matched them to 9.2 % at every corner but put 50 ps more delay in
+       the pump at tt, and the loop there dithered 44 ps; not kept.
 
 5. Whole-loop benches
 =====================
@@ -754,8 +804,35 @@ The failures met in the whole-loop benches are listed below.
        only from the ring's own stage nodes, over a window in which every
        period crosses in ring order and every node swings at least 0.25
        of vdd - vref. The ring_running row counts the forced points that
-       fail this, and the bench fails when either end of the window gives
-       no frequency.
+       fail this. Where either end of the window gives no frequency, that
+       figure stays unprinted, so its row fails as unmeasured while
+       ring_running is still judged.
+
+   * - At ss_cold the loop started 0.04 UI from its final phase instead
+       of 0.40 UI, and the loop bench refused the run.
+     - The check runs drove test_en from a DC source, the loop run through
+       50 ohm from a step source; the ring then started 0.58 ns later in
+       the loop run than in the check run whose phase set the data shift.
+     - Every forced run drives test_en as the loop run does (start
+       distance 0.39 UI at ss_cold, loop bench, signoff sim).
+   * - The characterisation's ring sweep and the pd and qrate benches
+       stopped at ss_cold, and the vco bench called the ring stopped at
+       0.3 V there.
+     - With the new ring and converter the ring runs near 0.1 GHz at 0.3
+       to 0.35 V at ss_cold, which shows one or two periods in their
+       windows.
+     - The sweep runs such a level on to 60 ns, the ring-clock sweep drops
+       it as the loop bench's sweep does, and the vco bench takes a first
+       look at one period before its longer run.
+   * - The spo bench refused every sample: the held ring settled 0.11 to
+       0.15 % above the data rate.
+     - Its trim allowed 0.24 % for the settling after release, which fell
+       to 0.09 to 0.13 % with vcn's diode at Iconv.
+     - The allowance is 0.12 %. Two of eight samples are still refused
+       (signoff/pending, row spo).
+   * - The start bench stopped at ff_cold with a time step too small.
+     - A 2 ns step limit over the 10 ns supply ramp.
+     - 1 ns (0.18 to 0.31 us over the corners).
 
 6. Detector layout
 ==================
@@ -928,15 +1005,11 @@ Found in the block runs and not yet answered:
   that stands, and would fail as unjudged in a run that found the wider
   zone.
 
-- The ring has a second mode near 3.6 GHz, from vctrl 0.66 V up at ff_cold
-  and after a control step from 0.8 to 0.9 V at tt.
-- In the whole macro in test mode at ff_cold the ring started from rest
-  runs only at 0.3 V of the seven forced points. At 0.42 V it has grown to
-  0.16 of vdd - vref by 18 ns after a start at 3 ns, and from 0.54 V up its
-  stage nodes fall to about 3 mV peak to peak (vco bench).
-- The quarter-rate divider does not divide by 4 on the ring's own clock:
-  clk_q holds 1, 2 or 3 ring periods at every forced point where the ring
-  runs, at tt and at ff_cold (vco bench divide_errors).
+- No second mode of the ring was found. The 3.68 GHz that the old vco bench
+  read at ff_cold with vdd - 0.3 V forced was residue on the buffered
+  clock while the ring's stages were still (section 5). The ring now runs
+  at all seven forced points at every corner, and clk_q holds four ring
+  periods at each (vco bench, rows ring_running and vco_divide).
 - The whole-macro vco bench gives 70.7 ps and 1.54 % at tt for the 40 mV
   step at the die, against 41.7 ps and 0.72 % from the block deck that it
   replaced. The ring's last stage and ckp give the same phase there (70.9

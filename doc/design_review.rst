@@ -410,3 +410,37 @@ run does not exist yet are marked as pending, and their fixes are the plan's.
      - the clean-clone CI run of commit 4a205eb: 1752 s of wall time and
        10782 s of CPU time on 8 cores; the loop bench at most 643 CPU s a
        corner, each spo sample 215 to 324 s.
+
+5. Findings on the ring's own clock
+===================================
+
+The runs on the ring's own clock and stage nodes gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ring's clock reached its loads at 0.19 to 0.27 V with 225 ps
+       edges: clk_q did not divide by 4, the detector lost 10 ps.
+     - serious
+     - Four-stage tapered limiting buffer, 0.50 to 0.60 V.
+     - rows detector, qrate_divide, vco_divide, loop_divide, lane_check.
+   * - C2
+     - At ff_cold the ring stopped above 0.5 V forced; the vco bench read
+       residue on the buffered clock as fmax.
+     - serious
+     - Cross-coupled cells, linear loads; frequency read on the stage
+       nodes.
+     - rows ring_running, vco_fmax; make crossings.
+   * - C3
+     - The documents left out start-up at the 1 GHz point and claimed rows
+       met only on an ideal clock.
+     - moderate
+     - Start-up stated; claims taken from the runs.
+     - README; datasheet sections 1, 3, 4 and 7.

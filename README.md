@@ -11,13 +11,17 @@ data transitions and the falling edge retimes the data at the eye centre.
 
 A current-steering charge pump drives an rppd and cap_cmim PI filter. Its
 switches are driven rail to rail by MCML-to-CMOS amplifiers, its sources are
-fifth copies of the control converter's cascoded mirror, and a unity-gain
+eighth copies of the control converter's cascoded mirror, and a unity-gain
 buffer with complementary inputs holds the dummy branch at vctrl. The
 converter turns the control voltage into the tail current of a four-stage
 low-swing differential ring with cascoded tails and a replica-held load gate.
 MCML-to-CMOS buffers deliver the recovered clock and data, and a quarter-rate
 interface hands every fourth retimed bit to the lane logic. The phase detector
 is drawn, and every bench of the macro simulates its extracted netlist.
+
+The loop has no frequency acquisition. Before test_en falls, vctrl_force must
+hold the control node at the chip's own 1 GHz point with en high and the ring
+running, so that the loop starts within the 0.2 % of the lock row.
 
 ## 1. Block diagram
 
@@ -28,7 +32,7 @@ hand-written SPICE subcircuit in `spice/`.
  din_p/n -->[ data buffer ]--> D  +------------- pd (multi-point detector, drawn) -------+
                                   | DFF rise -> S1 -+                                    |
                                   | DFF fall -> S2 -+-> XOR -> AND(clkg)   -> up   ------+--> pump --> vctrl ---+
-                                  | clk -> replica latch, buffer, XOR -> clkg -> down    |  (Ip = Iconv/5)     |
+                                  | clk -> replica latch, buffer, XOR -> clkg -> down    |  (Ip = Iconv/8)     |
                                   +-------------------------------------------------------+  R1 + C1 || C2     |
                                                                   force_switch (test_en) --^                   v
  rclk  <--[ mcml2cmos ]<--+<-- vco_buf <-- mcml_buf <-- vco (four vco_cell) <-- vco_bias <-- v2i (Iconv)
@@ -47,7 +51,7 @@ ports are listed in the table below.
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for every block |
 | din_p, din_n | input | MCML, vdd to vdd - 0.3 V | serial data, 1 Gb/s |
 | en | input | CMOS | high lets the ring run, low holds it still with one cell pulled apart |
-| test_en | input | CMOS | high opens the loop, steers both pump currents to their dummies and connects vctrl_force to the control node |
+| test_en | input | CMOS | high opens the loop, steers both pump currents to their dummies and connects vctrl_force to the control node; the loop has no frequency acquisition, so before test_en falls vctrl_force must hold the control node at the chip's own 1 GHz point with en high and the ring running |
 | vctrl_force | analog input | 0 to vdd | tester pin that forces the control node in test |
 | rclk | output | CMOS | recovered clock, rising edge on the data transitions |
 | rdata | output | CMOS | retimed data |
