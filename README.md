@@ -303,7 +303,7 @@ The planted faults are listed in the table below. Each is a patch in
 |---|---|---|---|
 | sampler_same_edge.patch | wavcdr.toml | the retiming flip-flop clocked on the sampler's rising edge | detector row on the extracted detector |
 | open_clock_source.patch | pd.toml | one clock-pair half's source left without its via in the layout | LVS |
-| up_source_tenth.patch | wavcdr.toml | the pump's up source drawn 0.4 um wide in place of 4 um, which the model takes from the pump's block run | jtol row (the model) |
+| up_source_tenth.patch | wavcdr.toml | the pump's up source drawn 0.25 um wide in place of 2.5 um, which the model takes from the pump's block run | jtol row (the model) |
 | counter_wraps.patch | wavcdr.toml | lane_test's error counter wraps in place of saturating | logic bench |
 
 The last CI run, `.ci/run` on a clean clone of commit 4a205eb with the
