@@ -332,7 +332,7 @@ CAPTIONS = {
             "which the ring does not run, and the dashed lines mark 0.85 and 1.15 GHz."),
     "pump": ("pump current curve",
              "The pump currents over the control window are shown below, from the pump bench of the {run}. "
-             "The lines are Ip, a fifth of the converter current, from a static sweep. The markers are the "
+             "The lines are Ip, an eighth of the converter current, from a static sweep. The markers are the "
              "mean current of one half-UI up or down pulse through the detector's gates and buffers at "
              "0.3 V, mid-window and vdd - 0.3 V."),
     "lock": ("lock transient",

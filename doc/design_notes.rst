@@ -597,7 +597,7 @@ The failures met in the charge pump are listed below.
        ff_cold (loop bench, signoff sim), against 40 ps.
      - The detector now decides within a few ps, so each pulse is a whole
        bang-bang step of d = 3.4 % at tt (gain bench).
-     - Ip back to Iconv/8 (the copies 2.5 um wide), d 2.14 % at tt. The
+     - Ip back to Iconv/8 (the copies 2.5 um wide), d 2.13 % at tt. The
        down source keeps its 12.8 um: at 8 um, its own density, the charges
        differed by 10.2 % at ff_cold. Switches scaled by 5/8 as well
        matched them to 9.2 % at every corner but put 50 ps more delay in
