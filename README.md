@@ -337,8 +337,8 @@ alone took 776 to 922 CPU s a corner, the ripple bench 443 to 500 s, and the
 spo samples 246 to 302 s each. On a 2-core machine it would take about
 2.3 hours, over CI's 2-hour limit; this is not yet mended. The commits after
 it change only the documents, the pending reasons' run names, the README's
-results and `doc/results.py`, which now prints 'no figure' where a row has
-none.
+results, `doc/results.py`, which now prints 'no figure' where a row has
+none, and one sentence of `doc/datasheet.py` (the pump is at Iconv/8).
 
 The real-number model (`model/`, described in `model/README.rst`) takes its
 parameters from block runs at the same corner in `benches/characterise.py`,
