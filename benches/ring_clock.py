@@ -88,9 +88,10 @@ def lock_level(corner, tag):
     1 GHz the window ends are run as well.
     """
     def counted(name, level):
-        # A ring too slow to count at a sweep level (0.35 V at ss_cold runs
-        # near 0.1 GHz) lies below every lock point and is dropped, as in
-        # the loop bench's sweep; the ring at the solved level must run.
+        # A sweep level whose ring gives too few crossings to count (0.35 V
+        # at ss_cold runs near 0.1 GHz) is dropped, as in the loop bench's
+        # sweep. The ring at the solved level must run, and a ring that
+        # stops anywhere in the window fails the vco bench's ring_running.
         try:
             return ring_run(corner, name, level)
         except MeasurementError as failure:

@@ -105,15 +105,15 @@ def forced_point(corner, index, vforce):
     name = f"point{index}"
     wave = ring_run(corner, name, vforce)
     # A ring near 0.1 GHz shows one whole period in the window, so the
-    # first look takes one, and the longer run is judged in full.
+    # first look takes one; a ring with fewer than DIVIDE_PERIODS runs
+    # longer and that run is judged in full, and one with more has already
+    # shown at least LEAST_PERIODS.
     ring = judged(wave, name, least=1)
     if ring is not None and ring["periods"] < DIVIDE_PERIODS:
         stop = WINDOW_START + (DIVIDE_PERIODS + 1.5) / ring["frequency"]
         note(f"{name}: {ring['periods']} periods in the window, run again to {stop * 1e9:.1f} ns")
         name += "_long"
         wave = ring_run(corner, name, vforce, stop=stop)
-        ring = judged(wave, name)
-    elif ring is not None:
         ring = judged(wave, name)
     point = {"vctrl": vforce, "tail": tail_low(wave), "ring": ring, "frequency": None}
     if ring is None:

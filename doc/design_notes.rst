@@ -1019,5 +1019,17 @@ Found in the block runs and not yet answered:
   node's step (7.3 fC up, 4.7 fC down) are more than twice those of a pulse
   through the detector clocked by the ring's waveform (2.8 and 2.7 fC), so
   d_pct there (4.42 % in the run of commit 87e92fc) may be high.
+- The gain bench refuses its run at ff_cold: after the single pulse the
+  ring's advance never reaches half its final step, because the ring gives
+  back its first answer to the pulse (section 3), so its five rows have no
+  figure (clean-clone CI run of commit 7f595ef).
+- The spo bench refuses two of eight samples at tt: sample 3's sweep
+  leaves a 6.5 ps gap at the retiming flip-flop's decision point, and
+  sample 5's sampling edge still drifts 0.026 UI over the window (same
+  run).
+- The model's ring curve is read on ckp and ckn after the clock buffer,
+  not on the ring's stage nodes, so a ring that stopped at a sweep level
+  could be read from residue there; the vco bench's ring_running row,
+  read on the stage nodes, is the check that the ring runs.
 - filter_figures leaves the gate of the ring bias's xmfc (4 um by 0.3 um)
   off the control node's load, so r1c2_ui is slightly low.

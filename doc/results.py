@@ -6,7 +6,7 @@
 
 Prints a Markdown table with one line per row of the configuration (its
 locked limits first, then the project's own rows) and one column per
-corner. A row with no value at a corner shows 'no figure'.
+corner. A row with no value at a corner shows 'no figure, unmet'.
 """
 
 import csv
@@ -69,7 +69,7 @@ def main():
             if corner not in corners:
                 cells.append("")
             elif not found:
-                cells.append("no figure")
+                cells.append("no figure, unmet")
             else:
                 numbers = [v for v, _ in found]
                 worst = min(numbers) if "min" in row else max(numbers)

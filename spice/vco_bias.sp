@@ -30,8 +30,8 @@ xccs  vdd   vref  cap_cmim w=12.9u l=12.9u                     $ Ccs, 0.25 pF, t
 * vcn is a diode at Iconv, copied from the converter mirror, so the tails
 * keep about 0.15 V across over the whole window. When en rises it also
 * charges the cross-coupled pairs' cascode gates; a diode at Iconv/4 took
-* 30 ns to recover the 50 mV it lost, and the ring drifted 3.6 % after en
-* at ss_cold. At Iconv it recovers within about 10 ns.
+* 30 ns to recover the 50 mV it lost, and the ring sped up by 2.4 % over
+* the 80 ns after en at ss_cold. At Iconv it recovers within about 10 ns.
 xmvp  vcn   vtp   vdd   vdd sg13_lv_pmos w=20u   l=0.3u  ng=4  $ Iconv
 xmvn  vcn   vcn   vss   vss sg13_lv_nmos w=4u    l=2u          $ as xmvn in the converter
 xcvn  vcn   vss   cap_cmim w=18.3u l=18.3u                     $ 0.5 pF, holds vcn against the tail edges
