@@ -1022,7 +1022,7 @@ Found in the block runs and not yet answered:
 - The gain bench refuses its run at ff_cold: after the single pulse the
   ring's advance never reaches half its final step, because the ring gives
   back its first answer to the pulse (section 3), so its five rows have no
-  figure (clean-clone CI run of commit 7f595ef).
+  figure (clean-clone CI run of commit fd81d8e).
 - The spo bench refuses two of eight samples at tt: sample 3's sweep
   leaves a 6.5 ps gap at the retiming flip-flop's decision point, and
   sample 5's sampling edge still drifts 0.026 UI over the window (same
