@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizes layout layout-png model test unit signoff crossings main noise datasheet clean
+.PHONY: all setup tables sizes layout layout-png model test unit signoff crossings ripple-fine main noise datasheet clean
 
 all: sizes
 
@@ -67,6 +67,12 @@ signoff: layout
 # recorded in doc/crossings.rst, so the target does not stop on it
 crossings: layout
 	-$(SIGNOFF) run signoff/crossings/crossings.toml
+
+# the ripple row read in every locked 150 UI window of an 800 UI run at a
+# 5 ps step at tt, outside CI (about an hour of CPU); its result is
+# recorded in the README, so the target does not stop on a miss
+ripple-fine: layout
+	-$(SIGNOFF) run signoff/fine/fine.toml
 
 # ----------------------------------------------------------------------
 # Main job: whole loop at tt with its plot

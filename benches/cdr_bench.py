@@ -433,17 +433,17 @@ def released_macro(corner, vforce, data, ripple=None, held=False):
     ])
 
 
-def loop_run(corner, name, vforce, bits, stop, shift=0.0, ripple=None, nodes=()):
+def loop_run(corner, name, vforce, bits, stop, shift=0.0, ripple=None, nodes=(), max_step=20e-12):
     """Ring from rest, forced until RELEASE, then the closed loop on PRBS data.
 
     The data from release on comes shift later than in the forced runs.
     nodes are saved beside WAVE_NAMES, each under its name with dots as
-    underscores.
+    underscores. max_step bounds ngspice's time step.
     """
     netlist = released_macro(corner, vforce, data_sources(corner, bits, DATA_START, shift=shift), ripple)
     control = "\n".join([
         "save rclk rdata vdd xdut.ckp xdut.ckn xdut.vctrl lbond#branch " + " ".join(nodes),
-        f"tran 5p {stop:.5g} 0 20p",
+        f"tran 5p {stop:.5g} 0 {max_step * 1e12:.4g}p",
         "wrdata {}.txt v(rclk) v(rdata) v(vdd) i(lbond) v(xdut.ckp) v(xdut.ckn) v(xdut.vctrl) {}".format(
             name, " ".join(f"v({node})" for node in nodes)),
     ])

@@ -96,18 +96,21 @@ def ring_sweep(corner, levels):
     return points
 
 
-def ring_pulse(corner, level):
-    """Reference and pulsed runs at one level; the pulse is PULSE_HEIGHT for PULSE_WIDTH."""
+def ring_pulse(corner, level, observe=PULSE_OBSERVE, name="ring_pulse"):
+    """Reference and pulsed runs at one level; the pulse is PULSE_HEIGHT for PULSE_WIDTH.
+
+    The pulsed run goes on for observe after the pulse's start.
+    """
     nodes = [f"xvco.{stage}{side}" for stage in STAGES for side in "pn"]
     names = ["ckp", "ckn", "vctrl"] + [f"{stage}{side}" for stage in STAGES for side in "pn"]
     vectors = "v(ckp) v(ckn) v(vctrl) " + " ".join(f"v({node})" for node in nodes)
     steps = ["save ckp ckn vctrl " + " ".join(nodes), f"alterparam level={level:.5f}", "reset"]
-    for label, height, stop in (("reference", 0.0, DRIFT_STOP), ("pulsed", PULSE_HEIGHT, PULSE_START + PULSE_OBSERVE)):
+    for label, height, stop in (("reference", 0.0, DRIFT_STOP), ("pulsed", PULSE_HEIGHT, PULSE_START + observe)):
         steps += [f"alterparam height={height}", "reset", f"tran 5p {stop:.4g} 0 20p",
-                  f"wrdata ring_{label}.txt {vectors}"]
-    folder = bench.run(corner, "ring_pulse", ring_netlist(corner), "\n".join(steps), klu=False)
-    reference = read_wrdata(folder / "ring_reference.txt", names)
-    pulsed = read_wrdata(folder / "ring_pulsed.txt", names)
+                  f"wrdata {name}_{label}.txt {vectors}"]
+    folder = bench.run(corner, name, ring_netlist(corner), "\n".join(steps), klu=False)
+    reference = read_wrdata(folder / f"{name}_reference.txt", names)
+    pulsed = read_wrdata(folder / f"{name}_pulsed.txt", names)
     frequency = settled_frequency(reference)
     window = (reference["time"] >= RING_SETTLE - RING_WINDOW) & (reference["time"] <= RING_SETTLE)
     vctrl = float(np.mean(reference["vctrl"][window]))

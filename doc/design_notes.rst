@@ -463,20 +463,39 @@ filter are listed below.
    * - Answering a 20 mV, 0.5 ns pulse on the control node, the ring gains
        its whole 30 ps step within 1 ns, loses 23 ps of it over the next
        3 ns and regains it over 15 ns (tt, characterise's pulse run); at
-       ff_cold the loss is larger. The bang-bang loop sees the first step
-       and wanders with the rest.
+       ff_cold it gave back 85 % (pulse bench). The loop bench gave 48.2 ps
+       of jitter at ss_cold and 70.3 ps at ff_cold against 40 ps.
      - The fast path moves vpl with vctrl at once, while vtn, behind 2 pF,
-       follows over about 4 ns. Until it does, the replica's swing is off
-       and the amplifier pulls vpl back.
-     - Three attempts, outside CI, none kept: a fast path driven by vtn
-       with Cvt of 0.2 or 0.5 pF gives a monotone step, half of it 2 ns
-       after the pulse, but 45 to 47 ps of jitter at tt against 37 ps and
-       165 ps of supply-step phase against 64 ps; a lag of Rf with 0.15 to
-       0.3 pF to vdd, with Rf up to 1.4 times, Cff doubled, or half the
-       amplifier current each keep the loss; Rf at 0.75 times gave 36.6 ps
-       of loop jitter at ss_cold but 58 ps at tt and 70.8 ps at ff_cold,
-       and at 0.5 times 118 ps at ff_cold (loop bench, signoff sim). Open:
-       the loop jitter rows at the cold corners (signoff/pending).
+       follows over about 4 ns. The ring's rate falls steeply with its tail
+       current at a fixed load gate: a 3.7 mV, 0.5 ns bump on vtn alone
+       moved the phase 42 ps back at tt (pulse run with the control held).
+       So the late tail step slowed the ring again, and the replica loop
+       took tens of nanoseconds to restore the swing.
+     - Cx, 0.55 pF from the converter's source to vtn, steps the tails with
+       the fast path's load step; Cvt removed, vcn's and vcr's capacitors
+       cut to 0.1 pF, and the fast-path copy at 6.6 um with 3.3 kohm. The
+       pulse bench gives 0.3 to 12 % of give-back; the loop bench 19.4,
+       9.0, 38.1 and 28.7 ps (tt, ss_hot, ss_cold, ff_cold), the attempts
+       below in between. Rows ring_pulse_giveback and ring_pulse_settle
+       judge the pulse answer.
+   * - Attempts at the pulse answer, before the fix above (pulse run at the
+       four corners, loop bench where named).
+     - Each moved the balance of the load and tail steps at some corners
+       only: the needed load-gate step against the fast path's differs by
+       about 15 % between ss_cold and the other corners.
+     - Not kept: Cx of 0.6 to 1.5 pF from vctrl loaded the filter node and
+       cut the step within 1 ns to 14 of 33 ps; Rf at 1.8 times with Cx of
+       0.8 pF and Cvt of 0.5 pF overshot 20 % at ss_cold (loop jitter 61.3
+       ps there); Rf at 1.6 times, 57.8 ps; a 7.2 um copy with 3.0 kohm,
+       50.8 ps; vcn's capacitor at 0.5 pF with the fix, 44.2 ps; at 2 pF
+       with Cvt, 59.4 ps (all ss_cold).
+   * - Without Cvt the ring gains 62.8 ps in 10 ns after a 40 mV supply
+       step at ss_cold against 24.3 ps before (vco bench).
+     - vtn has only Cx and the tail gates to hold it when the converter
+       mirror's drains take charge on the edge; the faster fast-path copy
+       lags vdd more on vff. The old circuit with only the new copy gave
+       39.3 ps, the fix with Cvt of 0.25 pF and Cx of 0.65 pF 59.0 ps.
+     - Open, listed in signoff/pending (ring_supply_phase).
 
 4. Charge pump
 ==============

@@ -444,3 +444,9 @@ The runs on the ring's own clock and stage nodes gave the findings below.
      - moderate
      - Start-up stated; claims taken from the runs.
      - README; datasheet sections 1, 3, 4 and 7.
+   * - C4
+     - The ring gave back most of a control pulse's step within 3 ns and
+       regained it over 15 ns; loop jitter 48 and 70 ps at the cold corners.
+     - serious
+     - Cx steps vtn with the fast path; vtn and vcn capacitors cut.
+     - rows jitter, ring_pulse_giveback, ring_pulse_settle.

@@ -106,6 +106,34 @@ def jitter_pp(edges, ui, reference, window=FINAL_WINDOW_UI):
     return float((phase.max() - phase.min()) * ui)
 
 
+def window_jitter(edges, ui, reference, start, window=FINAL_WINDOW_UI, least=3):
+    """Peak-to-peak time interval error of every window of edges that starts at or after start.
+
+    The windows slide by one edge. The edges from start on must hold at
+    least least disjoint windows, each spanning window UI. Returns the
+    worst and median figures in seconds, the number of windows and the
+    time of the worst window's first edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    phase = phase_ui(edges, ui, reference)
+    first = int(np.searchsorted(edges, start))
+    count = edges.size - first - window + 1
+    if edges.size - first < least * window:
+        raise MeasurementError(f"only {edges.size - first} edges after {start:.4g} s, "
+                               f"need {least} windows of {window}")
+    figures = np.empty(count)
+    for k in range(count):
+        inside = slice(first + k, first + k + window)
+        span = (edges[first + k + window - 1] - edges[first + k]) / ui
+        if span > window + 1 or span < window - 2:
+            raise MeasurementError(f"the window from {edges[first + k]:.4g} s spans {span:.1f} UI; "
+                                   "the clock is not at the data rate")
+        figures[k] = np.ptp(phase[inside]) * ui
+    worst = int(np.argmax(figures))
+    return {"worst": float(figures[worst]), "median": float(np.median(figures)), "windows": int(count),
+            "worst_start": float(edges[first + worst])}
+
+
 def release_state(edges, ui, data_start, release, periods=3):
     """Clock and data grid at release, in the frame of the release.
 

@@ -37,6 +37,16 @@ xmnd nd   vtn   vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail
 xmnk vtn  vcr   nd   vss sg13_lv_nmos w=10u   l=0.3u ng=2      $ unit tail cascode
 xmvp vcr  vtp   vdd  vdd sg13_lv_pmos w=20u   l=0.3u ng=4      $ Iconv, uncascoded like its copy in vco_bias
 xmvn vcr  vcr   vss  vss sg13_lv_nmos w=4u    l=2u             $ tail drain near 0.15 V over the window
-xcvr vcr  vss   cap_cmim w=18.3u l=18.3u                       $ 0.5 pF, settles with vcn in vco_bias
+xcvr vcr  vss   cap_cmim w=8.2u  l=8.2u                        $ 0.1 pF, settles with vcn in vco_bias
+
+* tail feed-forward
+* src follows vctrl through xmc, and Cx steps vtn by about the share of a
+* vctrl step that the diode xmnd sets at DC, so the ring tails move with
+* the fast path's load step instead of 2 to 4 ns after it. vtn has no
+* capacitor of its own: 2 pF there, or 0.5 pF with Cx at 0.8 pF, left the
+* tails behind the loads and the ring gave back 23 % of a pulse's step at
+* tt. Without Cvt a 40 mV supply edge moves the ring more at ss_cold
+* (vco bench, ring_supply_phase in signoff/pending).
+xcx  src  vtn   cap_cmim w=19.2u l=19.2u                       $ Cx, 0.55 pF, set from the pulse runs at the four corners
 
 .ends v2i

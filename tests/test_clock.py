@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.clock import NotLocked, drift_ui, jitter_pp, lock, lock_error_pct, phase_ui, release_state
+from measure.clock import (NotLocked, drift_ui, jitter_pp, lock, lock_error_pct, phase_ui, release_state,
+                           window_jitter)
 
 UI = 1e-9
 REFERENCE = 0.2e-9
@@ -200,3 +201,53 @@ def test_lock_error_refuses_what_it_cannot_judge():
     for model, transistor in ((float("nan"), 40.0), (40.0, 0.0), (-1.0, 40.0)):
         with pytest.raises(MeasurementError):
             lock_error_pct(model, transistor)
+
+
+# Worst window
+def burst(count, at, height):
+    """Flat phase with one 20-edge burst of the given height starting at edge at."""
+    displacement = np.zeros(count)
+    displacement[at:at + 20] = height
+    return displacement
+
+
+def test_window_jitter_finds_the_worst_window_not_the_last():
+    edges = clock(900, burst(900, 300, 0.05))
+    result = window_jitter(edges, UI, REFERENCE, edges[100])
+    assert result["worst"] == pytest.approx(50e-12, rel=1e-6)
+    assert result["median"] == pytest.approx(0.0, abs=1e-15)
+    assert result["windows"] == 900 - 100 - 150 + 1
+    # the first window that holds the burst's first edge starts 149 edges before it
+    assert result["worst_start"] == pytest.approx(edges[300 - 149], abs=0.5 * UI)
+    assert jitter_pp(edges, UI, REFERENCE) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_window_jitter_picks_the_larger_burst_in_both_orders():
+    first = burst(900, 250, 0.03) + burst(900, 600, -0.06)
+    second = burst(900, 250, -0.06) + burst(900, 600, 0.03)
+    for displacement in (first, second):
+        edges = clock(900, displacement)
+        assert window_jitter(edges, UI, REFERENCE, edges[50])["worst"] == pytest.approx(60e-12, rel=1e-6)
+
+
+def test_window_jitter_leaves_out_edges_before_start():
+    edges = clock(900, burst(900, 50, 0.2))
+    assert window_jitter(edges, UI, REFERENCE, edges[100])["worst"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_window_jitter_refuses_too_few_windows():
+    edges = clock(500, np.zeros(500))
+    with pytest.raises(MeasurementError):
+        window_jitter(edges, UI, REFERENCE, edges[100])
+
+
+def test_window_jitter_refuses_clock_off_rate():
+    edges = REFERENCE + np.arange(900) * 1.02 * UI
+    with pytest.raises(MeasurementError):
+        window_jitter(edges, UI, REFERENCE, edges[10])
+
+
+def test_window_jitter_refuses_reversed_edges():
+    edges = clock(900, np.zeros(900))
+    with pytest.raises(MeasurementError):
+        window_jitter(edges[::-1], UI, REFERENCE, edges[10])

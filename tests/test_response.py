@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.response import phase_advance, step_response
+from measure.response import phase_advance, pulse_answer, step_response
 
 STEP = 125e-12
 START = 33e-9
@@ -71,3 +71,82 @@ def test_refuses_truncated_run():
     times, advance = phase_advance(reference[:60], disturbed[:60])
     with pytest.raises(MeasurementError):
         step_response(times, advance, START, START + 3e-9, START + 10e-9)
+
+
+# ----------------------------------------------------------------------
+# pulse_answer: give-back and settling of the answer to one pulse
+# ----------------------------------------------------------------------
+def answer(advance_of, settle=(START + 20e-9, START + 30e-9)):
+    reference = np.arange(200, 560) * STEP
+    times, advance = phase_advance(reference, reference - advance_of(reference))
+    return pulse_answer(times, advance, START, *settle)
+
+
+def given_back(height, low, regain):
+    """Whole step at once, held 0.5 ns, a fall to low over 3 ns, then a regain with time constant regain."""
+    def advance(t):
+        rise = ramp(height, 0.2e-9)(t)
+        later = t - START - 1.2e-9
+        fall = np.clip(later / 3e-9, 0.0, 1.0) * (height - low)
+        back = np.where(later > 3e-9, (height - low) * (1 - np.exp(-(later - 3e-9) / regain)), 0.0)
+        return rise - fall + back
+    return advance
+
+
+def test_immediate_answer_gives_nothing_back_and_settles_in_its_ramp():
+    result = answer(ramp(30e-12, 0.2e-9))
+    assert result["step"] == pytest.approx(30e-12, rel=1e-6)
+    assert result["giveback"] == pytest.approx(0.0, abs=1e-9)
+    # the ramp from 0.2 to 0.7 ns reaches 0.9 of its height at 0.65 ns; the
+    # crossings every 125 ps put it at 0.667 ns
+    assert result["settle"] == pytest.approx(0.65e-9, abs=20e-12)
+
+
+def test_answer_given_back_and_regained_fails_by_its_share():
+    result = answer(given_back(30e-12, 7e-12, 2e-9))
+    # the crossings every 125 ps miss the bottom of the fall by up to 0.6 ps
+    assert result["giveback"] == pytest.approx(23 / 30, abs=0.02)
+    # back within 10 % once exp(-t/2 ns) < 3/23, about 4.1 ns after the fall ends at 4.2 ns
+    assert result["settle"] == pytest.approx(4.2e-9 + 2e-9 * np.log(23 / 3), abs=0.1e-9)
+
+
+def test_overshoot_that_falls_back_counts_as_given_back():
+    def advance(t):
+        return ramp(39e-12, 0.2e-9)(t) - np.where(t > START + 1.2e-9, 9e-12, 0.0)
+    result = answer(advance)
+    assert result["step"] == pytest.approx(30e-12, rel=1e-6)
+    assert result["giveback"] == pytest.approx(0.3, abs=1e-6)
+    assert result["settle"] == pytest.approx(1.2e-9, abs=STEP)
+
+
+def test_slow_lag_settles_late_without_give_back():
+    def advance(t):
+        return np.where(t > START, 30e-12 * (1 - np.exp(-(t - START) / 1e-9)), 0.0)
+    result = answer(advance)
+    assert result["giveback"] == pytest.approx(0.0, abs=1e-9)
+    assert result["settle"] == pytest.approx(1e-9 * np.log(10), abs=20e-12)
+
+
+def test_refuses_answer_the_wrong_way():
+    with pytest.raises(MeasurementError):
+        answer(ramp(-30e-12, 0.2e-9))
+
+
+def test_refuses_phase_that_still_moves():
+    with pytest.raises(MeasurementError):
+        answer(ramp(30e-12, 0.2e-9, slope=0.2e-3))
+
+
+def test_refuses_run_that_ends_before_the_settled_window():
+    reference = np.arange(200, 360) * STEP
+    times, advance = phase_advance(reference, reference - ramp(30e-12, 0.2e-9)(reference))
+    with pytest.raises(MeasurementError):
+        pulse_answer(times, advance, START, START + 20e-9, START + 30e-9)
+
+
+def test_refuses_garbled_input():
+    times = np.arange(200, 560) * STEP
+    with pytest.raises(MeasurementError):
+        pulse_answer(times[::-1], np.zeros_like(times), START, START + 20e-9, START + 30e-9)
+    with pytest.raises(MeasurementError):
+        pulse_answer(times, np.zeros(times.size - 1), START, START + 20e-9, START + 30e-9)
