@@ -471,31 +471,34 @@ filter are listed below.
        moved the phase 42 ps back at tt (pulse run with the control held).
        So the late tail step slowed the ring again, and the replica loop
        took tens of nanoseconds to restore the swing.
-     - Cx, 0.55 pF from the converter's source to vtn, steps the tails with
-       the fast path's load step; Cvt removed, vcn's and vcr's capacitors
-       cut to 0.1 pF, and the fast-path copy at 6.6 um with 3.3 kohm. The
-       pulse bench gives 0.3 to 12 % of give-back; the loop bench 19.4,
-       9.0, 38.1 and 28.7 ps (tt, ss_hot, ss_cold, ff_cold), the attempts
-       below in between. Rows ring_pulse_giveback and ring_pulse_settle
-       judge the pulse answer.
-   * - Attempts at the pulse answer, before the fix above (pulse run at the
-       four corners, loop bench where named).
-     - Each moved the balance of the load and tail steps at some corners
-       only: the needed load-gate step against the fast path's differs by
-       about 15 % between ss_cold and the other corners.
-     - Not kept: Cx of 0.6 to 1.5 pF from vctrl loaded the filter node and
-       cut the step within 1 ns to 14 of 33 ps; Rf at 1.8 times with Cx of
-       0.8 pF and Cvt of 0.5 pF overshot 20 % at ss_cold (loop jitter 61.3
-       ps there); Rf at 1.6 times, 57.8 ps; a 7.2 um copy with 3.0 kohm,
-       50.8 ps; vcn's capacitor at 0.5 pF with the fix, 44.2 ps; at 2 pF
-       with Cvt, 59.4 ps (all ss_cold).
-   * - Without Cvt the ring gains 62.8 ps in 10 ns after a 40 mV supply
-       step at ss_cold against 24.3 ps before (vco bench).
-     - vtn has only Cx and the tail gates to hold it when the converter
-       mirror's drains take charge on the edge; the faster fast-path copy
-       lags vdd more on vff. The old circuit with only the new copy gave
-       39.3 ps, the fix with Cvt of 0.25 pF and Cx of 0.65 pF 59.0 ps.
-     - Open, listed in signoff/pending (ring_supply_phase).
+     - Cx, 0.55 pF from the converter's source to vtn, passes part of each
+       control step to the tails at once. The loop bench gives 21.1 and
+       30.2 ps at ss_cold and ff_cold; the ring still gives back part of
+       the step and regains it slowly, so the pulse rows stay open
+       (signoff/pending).
+   * - A full tail step at once, to meet the pulse rows: Cvt removed, vcn's
+       and vcr's capacitors at 0.1 pF, Cx 0.55 pF and a fast-path copy of
+       6.6 um with 3.3 kohm. The pulse bench gave 0.3 to 12 % of give-back
+       and the loop bench 19.4, 9.0, 38.1 and 28.7 ps (tt, ss_hot,
+       ss_cold, ff_cold), but the ripple bench gave 101, 78.5 and 114 ps
+       (tt, ss_cold, ff_cold) against 70 ps, and the ring gained 97, 63
+       and 97 ps in 10 ns after the 40 mV supply step (clean-clone CI run
+       of commit 17d5cb1, stopped after these benches).
+     - With vtn and vcn free to move with the control, they also move with
+       the supply: the converter mirror's drains put charge on vtn at a
+       supply edge, and the larger, less degenerated fast-path copy lets
+       vff follow vdd less closely. The new copy alone, with Cvt kept,
+       gave 87.8 ps of ripple jitter at tt; with Cx of 1.5 pF beside Cvt
+       81.8 ps; without Cvt, with Cx of 0.55 pF, 94.2 ps.
+     - Not kept. The other attempts at the full step, judged by the pulse
+       runs and the loop bench at ss_cold: Cx of 0.6 to 1.5 pF from vctrl
+       loaded the filter node and cut the step within 1 ns to 14 of 33 ps;
+       Rf at 1.8 times with Cx of 0.8 pF and Cvt of 0.5 pF overshot 20 %
+       at ss_cold (61.3 ps there); Rf at 1.6 times, 57.8 ps; a 7.2 um copy
+       with 3.0 kohm, 50.8 ps; vcn at 0.5 pF, 44.2 ps. Each moved the
+       balance of load and tail steps at some corners only: the needed
+       load-gate step against the fast path's differs by about 15 %
+       between ss_cold and the other corners.
 
 4. Charge pump
 ==============

@@ -115,8 +115,9 @@ for corner in CORNERS:
 R_SWING_L = 150.0
 c_loads = 9 * Table("pmos", "tt").at_vgs(0.13, 0.3, 0.8)["cgg_f"] * W_LOAD_SLICE * SLICES
 c_ff = 0.7e-12   # 0.5 pF left 57 degrees of ring bias margin at ff_cold and 0.3 V
-c_x = 0.553e-12  # Cx from the converter's source to vtn, set from the pulse runs
-c_vcn = 0.1e-12  # 0.5 pF lagged each pulse: 44 ps of loop jitter at ss_cold against 38 ps
+c_vtn = 2e-12    # vtn pole near 4 ns, so a supply edge on the mirror drains stays small
+c_x = 0.553e-12  # Cx from the converter's source to vtn: part of a vctrl step reaches the tails at once
+c_vcn = 0.5e-12
 c_swing = 0.25e-12
 
 # Rf carries half of the converter NMOS current, and its drop must follow
@@ -128,18 +129,15 @@ print(f"  swing resistor  {R_SWING_L * RPPD_SQUARE / 0.5 / 1e3:.0f} kohm  rppd w
 print(f"  swing clamp     W = 12.00 um  L = 2 um  (four fingers, carries the bias current at hot)")
 print(f"  swing cascode   W = 8.00 um  L = 0.3 um  (gate vcn, as the input diode's own cascode)")
 print(f"  Ccs             {cmim_side(c_swing):.1f} x {cmim_side(c_swing):.1f} um  ({c_swing * 1e15:.0f} fF, vref to vdd)")
-# The copy runs at about 2.3 times the converter's current density, which
-# keeps its drain load on vff small; Rf times that load sets how far vff
-# lags vdd on a supply edge. Its gain, with Cx stepping vtn, is set from
-# the pulse runs (design notes, section 3): the loads and the tails must
-# step together.
-W_FF = 6.6
-R_FF_DEG = 1.213 * R_DEG
-print(f"  fast-path copy  W = {W_FF:.2f} um  L = {L_CONV} um  (from vctrl)")
-print(f"  fast-path R_deg {R_FF_DEG / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_FF_DEG, 1):.1f} um")
+# The copy runs at 2.5 times the converter's current density, which keeps
+# its drain load on vff small; Rf times that load sets how far vff lags vdd
+# on a supply edge.
+print(f"  fast-path copy  W = {W_CONV / 5:.2f} um  L = {L_CONV} um  (half the converter current, from vctrl)")
+print(f"  fast-path R_deg {2 * R_DEG / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(2 * R_DEG, 1):.1f} um")
 print(f"  Rf              {R_FF / 1e3:.1f} kohm  rppd w = 1 um  l = {rppd_length(R_FF, 1):.1f} um")
 print(f"  Cff             {cmim_side(c_ff):.1f} x {cmim_side(c_ff):.1f} um  ({c_ff * 1e15:.0f} fF)")
 print(f"  amplifier mirrors W = 2.00 um  L = 1 um  (vdd moves the drains of xma6 and xma8 only)")
+print(f"  Cvt             {cmim_side(c_vtn):.1f} x {cmim_side(c_vtn):.1f} um  ({c_vtn * 1e15:.0f} fF, vtn to vss)")
 print(f"  Cx              {cmim_side(c_x):.1f} x {cmim_side(c_x):.1f} um  ({c_x * 1e15:.0f} fF, converter source to vtn)")
 # At Iconv rather than Iconv/4 the diode recovers vcn within about 10 ns
 # after en connects the cross-coupled cascodes (design notes, section 3).

@@ -37,16 +37,19 @@ xmnd nd   vtn   vss  vss sg13_lv_nmos w=5.37u l=0.5u ng=2      $ unit ring tail
 xmnk vtn  vcr   nd   vss sg13_lv_nmos w=10u   l=0.3u ng=2      $ unit tail cascode
 xmvp vcr  vtp   vdd  vdd sg13_lv_pmos w=20u   l=0.3u ng=4      $ Iconv, uncascoded like its copy in vco_bias
 xmvn vcr  vcr   vss  vss sg13_lv_nmos w=4u    l=2u             $ tail drain near 0.15 V over the window
-xcvr vcr  vss   cap_cmim w=8.2u  l=8.2u                        $ 0.1 pF, settles with vcn in vco_bias
+xcvr vcr  vss   cap_cmim w=18.3u l=18.3u                       $ 0.5 pF, settles with vcn in vco_bias
 
 * tail feed-forward
-* src follows vctrl through xmc, and Cx steps vtn by about the share of a
-* vctrl step that the diode xmnd sets at DC, so the ring tails move with
-* the fast path's load step instead of 2 to 4 ns after it. vtn has no
-* capacitor of its own: 2 pF there, or 0.5 pF with Cx at 0.8 pF, left the
-* tails behind the loads and the ring gave back 23 % of a pulse's step at
-* tt. Without Cvt a 40 mV supply edge moves the ring more at ss_cold
-* (vco bench, ring_supply_phase in signoff/pending).
-xcx  src  vtn   cap_cmim w=19.2u l=19.2u                       $ Cx, 0.55 pF, set from the pulse runs at the four corners
+* src follows vctrl through xmc, and Cx passes part of each vctrl step to
+* vtn at once, so the ring tails start to follow the fast path's load step
+* within the pulse instead of 2 to 4 ns after it. The ring's rate falls
+* steeply with its tail current at a fixed load gate, so a late tail step
+* takes back what the fast path gave. Without Cx the ring gave back 85 %
+* of a pulse's step at ff_cold (pulse bench) and the loop bench gave 48.2
+* and 70.3 ps of jitter at ss_cold and ff_cold, with it 21.1 and 30.2 ps.
+* A full step on vtn, with Cvt removed, also met the pulse rows, but
+* raised the ring's supply-step phase and the ripple jitter past their
+* limits (design notes, section 3).
+xcx  src  vtn   cap_cmim w=19.2u l=19.2u                       $ Cx, 0.55 pF, about a quarter of Cvt
 
 .ends v2i

@@ -34,7 +34,7 @@ xccs  vdd   vref  cap_cmim w=12.9u l=12.9u                     $ Ccs, 0.25 pF, t
 * the 80 ns after en at ss_cold. At Iconv it recovers within about 10 ns.
 xmvp  vcn   vtp   vdd   vdd sg13_lv_pmos w=20u   l=0.3u  ng=4  $ Iconv
 xmvn  vcn   vcn   vss   vss sg13_lv_nmos w=4u    l=2u          $ as xmvn in the converter
-xcvn  vcn   vss   cap_cmim w=8.2u  l=8.2u                      $ 0.1 pF; 0.5 pF gave 44 ps of loop jitter at ss_cold against 38 ps
+xcvn  vcn   vss   cap_cmim w=18.3u l=18.3u                     $ 0.5 pF, holds vcn against the tail edges
 
 * replica half-cell
 * One slice of a ring cell, each device one finger of its ring copy, with
@@ -60,21 +60,16 @@ xma7  nb2   nb2   vss   vss sg13_lv_nmos w=1u    l=1u          $ mirror
 xma8  vpl   nb2   vss   vss sg13_lv_nmos w=1u    l=1u          $ sinks it, vpl swings near both rails
 
 * fast path
-* A copy of the converter current, driven by vctrl itself, moves vff
+* A half copy of the converter current, driven by vctrl itself, moves vff
 * through Rf as the load gate must move, and Cff passes that step to vpl
-* at once. The tails move at the same moment, because Cx in the converter
-* steps vtn (v2i.sp). The ring's rate falls strongly with its tail current
-* at a fixed load gate, so the two steps must come together: with vtn held
-* by 2 pF the loads moved first, the tails followed over about 4 ns and
-* slowed the ring again, and the replica loop took tens of nanoseconds to
-* restore the swing (the ring gave back 85 % of a pulse's step at
-* ff_cold, pulse bench). The amplifier only sets the DC level, so Cff is
-* also its compensation. The copy is taken from vctrl rather than vtn,
-* because vtn takes charge from the converter mirror's drains on a supply
-* edge.
-xmfc  vff   vctrl vfd   vss sg13_lv_nmos w=6.6u  l=0.3u        $ 6 um with 3.6 kohm gave 71 % of the step within 2 ns at tt
-xrfd  vfd   vss   vss   rppd w=1u    l=12.6u                   $ 1.2 R_deg, 3.3 kohm; 3.0 kohm with 7.2 um overshot 19 % at ss_cold
-xrf   vdd   vff   vss   rppd w=1u    l=18.8u                   $ Rf, 4.9 kohm; 8.8 kohm lagged 1 ns and the ring overshot 20 % at ss_cold
+* at once. The amplifier only sets the DC level, so Cff is also its
+* compensation. The copy is taken from vctrl rather than vtn, because vtn
+* takes charge from the converter mirror's drains on a supply edge; vtn is
+* held by Cvt instead.
+xmfc  vff   vctrl vfd   vss sg13_lv_nmos w=4u    l=0.3u        $ half the converter current, 2.5 times its density, small drain load on vff
+xrfd  vfd   vss   vss   rppd w=1u    l=20.8u                   $ 2 R_deg, 5.4 kohm
+xrf   vdd   vff   vss   rppd w=1u    l=18.8u                   $ Rf, 4.9 kohm, matches the load gate slope
 xcf   vff   vpl   cap_cmim w=21.6u l=21.6u                     $ Cff, 0.7 pF, compensates the amplifier at ff_cold and 0.3 V
+xcvt  vtn   vss   cap_cmim w=36.5u l=36.5u                     $ Cvt, 2 pF, holds the tails through supply edges
 
 .ends vco_bias

@@ -14,7 +14,8 @@ switches are driven rail to rail by MCML-to-CMOS amplifiers, its sources are
 eighth copies of the control converter's cascoded mirror, and a unity-gain
 buffer with complementary inputs holds the dummy branch at vctrl. The
 converter turns the control voltage into the tail current of a four-stage
-low-swing differential ring with cascoded tails and a replica-held load gate.
+low-swing differential ring with cascoded tails and a replica-held load gate,
+whose tails and load gate step together on a control pulse.
 MCML-to-CMOS buffers deliver the recovered clock and data, and a quarter-rate
 interface hands every fourth retimed bit to the lane logic. The phase detector
 is drawn, and every bench of the macro simulates its extracted netlist.
@@ -213,6 +214,7 @@ The other targets are listed in the table below.
 | `make noise` | runs the ring's random-jitter estimate (`benches/noise.sp`) at every corner; no row reads it, so `signoff run` leaves it out |
 | `make datasheet RUN=... RUN_NAME=...` | regenerates `doc/datasheet.rst` and its curves from one signoff run with `doc/datasheet.py` and `doc/curves.py` |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI; its results are in `doc/crossings.rst` |
+| `make ripple-fine` | runs the ripple bench at tt for 800 UI after release at a 5 ps time step and judges its worst 150 UI window from 50 UI after lock against the ripple row's 70 ps (`signoff/fine/fine.toml`), outside CI, about an hour of CPU; its result is recorded below |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` with ngspice |
 
 ## 5. Verification
@@ -220,7 +222,8 @@ The other targets are listed in the table below.
 Every row of the specification is in `signoff/wavcdr.limits.toml`, an unchanged
 copy of the locked limits, included by `signoff/wavcdr.toml`. That file holds
 the benches, the rows of the project's own on the block budgets (loop gain and
-delay, filter, pump, ring supply step, ring running over the window,
+delay, filter, pump, ring supply step, ring answer to a control pulse, ring
+running over the window,
 divide ratios of clk_q and div64_out, quarter-rate interface and output
 buffer), the detector's layout, and the planted circuit fault. The drawn
 detector has its own configuration, `signoff/pd.toml`, of kind analog, which
@@ -237,6 +240,7 @@ that of their ngspice process (`benches/cpu_seconds.sh`).
 | loop | command | trim through the test path, ring from rest, loop released at 30 ns with ckp 0.40 UI late of its lock phase, 460 UI of PRBS7 from a 0.2 % rate offset; lane_test replayed in Icarus on the run's clk_q and data_q, its counter scanned out at the end; beside the loop run, the block runs of the model at the corner, then the model from the state at release | lock_ui, lock_errors, retime_errors, jitter_pp_ps, power_mw, lane_errors, divide_errors, div64_errors, model_lock_error_pct; records start_phase_ui, start_distance_ui, final_phase_ui, lock_ckp_phase_ui, model_lock_ui, release_offset_pct, vctrl_lock_v, kvco_ghz_per_v, free_offset_pct | 736 s (765 s at ff_cold) |
 | gain | command | lock point from a three-point sweep; one up and one down pulse through the whole macro against a run with no transition; the control node's admittance | d_pct, loop_delay_ui, r1c1_ui, r1c2_ui; records d_up_pct, d_down_pct, q_up_fc, q_down_fc, phase_step_up_pct, phase_step_down_pct, r1_ohm, vctrl_lock_v, kvco_ghz_per_v | 204 s |
 | ripple | command | start at the lock phase, 30 mVpp 50 MHz ripple with 1 ns edges through the bond wire, 250 UI | jitter_pp_ps; record die_ripple_mv | 366 s (394 s at ff_cold) |
+| pulse | command | the ring with its converter, bias and clock loads, control node through 100 ohm at the 1 GHz point; a 20 mV, 0.5 ns control pulse against an undisturbed run, phase read on the ring's stage nodes for 31 ns | giveback_pct, settle_ns; records step_ps, peak_share_pct, vctrl_lock_v | about 80 s |
 | spo | command | fixed-seed mismatch (8 samples): two trim runs, then one run that steps 40 data transitions across the retiming flip-flop's clock edge with the loop held, releases the loop at its lock phase and measures the sampling edge against the eye centre over one PRBS7 period | offset_ui; records edge_offset_ui, flip_flop_offset_ps | 209 to 298 s a sample |
 | vco | command | the whole macro in test mode, seven forced control voltages from 0.3 V to vdd - 0.3 V, each with the ring from rest, counted on the ring's own stage nodes only while they cross in ring order at 0.25 of vdd - vref, and clk_q counted in ring periods; lock point from those points; at the lock point, with the supply at the die, a supply 30 mV higher and a 40 mV supply step with a 1 ns edge, each against an undisturbed run | fmin_ghz, fmax_ghz, stopped_points, divide_errors, step_phase_ps, step_peak_pct, tail_v; records vlock_v, kvco_ghz_per_v, supply_pct_per_30mv, least_swing_share | 367 s |
 | pump | deck | single half-period pulses through the detector's AND gates and output buffers at 0.3 V, mid-window and vdd - 0.3 V, charge against a neither run; static leakage and dummy tracking | charge_mismatch_pct, charge_error_pct, leak_pct, buffer_offset_mv; records q_up_fc, q_down_fc, ip_ua, delay_ps | 48 s |
