@@ -448,5 +448,5 @@ The runs on the ring's own clock and stage nodes gave the findings below.
      - The ring gave back most of a control pulse's step within 3 ns and
        regained it over 15 ns; loop jitter 48 and 70 ps at the cold corners.
      - serious
-     - Cx steps vtn with the fast path; vtn and vcn capacitors cut.
-     - rows jitter, ring_pulse_giveback, ring_pulse_settle.
+     - Cx from the converter's source passes part of each step to vtn.
+     - rows jitter, ring_pulse_giveback, ring_pulse_settle (open).

@@ -14,8 +14,7 @@ switches are driven rail to rail by MCML-to-CMOS amplifiers, its sources are
 eighth copies of the control converter's cascoded mirror, and a unity-gain
 buffer with complementary inputs holds the dummy branch at vctrl. The
 converter turns the control voltage into the tail current of a four-stage
-low-swing differential ring with cascoded tails and a replica-held load gate,
-whose tails and load gate step together on a control pulse.
+low-swing differential ring with cascoded tails and a replica-held load gate.
 MCML-to-CMOS buffers deliver the recovered clock and data, and a quarter-rate
 interface hands every fourth retimed bit to the lane logic. The phase detector
 is drawn, and every bench of the macro simulates its extracted netlist.
