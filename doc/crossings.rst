@@ -158,3 +158,13 @@ At ff_cold_wcs the ring, started from rest, runs at every forced point from
 1.15 GHz there, and its lock point lies at 0.508 V (vco bench). The misses are
 listed in `signoff/pending` (crossing_ring_supply, crossing_output_supply,
 crossing_pump). No block stopped working at a crossing.
+
+After Cx was added to the converter (commit a4f4b46), the vco bench alone
+was run again at the four crossings (`signoff sim
+signoff/crossings/crossings.toml vco` of that commit); the other benches
+were not run again. The ring runs at all seven forced points at every
+crossing and clk_q holds four ring periods at each; fmin and fmax are
+unchanged to the third digit. After the 40 mV supply step the ring gains
+75.8 ps at ff_cold_wcs and 34.2 ps at ff_hot_low in 10 ns (18.2 and
+11.2 ps at ss_cold_typ and ss_cold_bcs), and its fastest 2 ns stretch is
+0.73 to 1.88 %; the tails keep 0.214 V or more.

@@ -473,9 +473,10 @@ filter are listed below.
        took tens of nanoseconds to restore the swing.
      - Cx, 0.55 pF from the converter's source to vtn, passes part of each
        control step to the tails at once. The loop bench gives 21.1 and
-       30.2 ps at ss_cold and ff_cold; the ring still gives back part of
-       the step and regains it slowly, so the pulse rows stay open
-       (signoff/pending).
+       30.2 ps at ss_cold and ff_cold, and the gain bench, which refused
+       its run at ff_cold before, gives d of 2.44 % there (signoff sim of
+       commit a4f4b46). The ring still gives back part of the step and
+       regains it slowly, so the pulse rows stay open (signoff/pending).
    * - A full tail step at once, to meet the pulse rows: Cvt removed, vcn's
        and vcr's capacitors at 0.1 pF, Cx 0.55 pF and a fast-path copy of
        6.6 um with 3.3 kohm. The pulse bench gave 0.3 to 12 % of give-back
@@ -1041,14 +1042,11 @@ Found in the block runs and not yet answered:
   node's step (7.3 fC up, 4.7 fC down) are more than twice those of a pulse
   through the detector clocked by the ring's waveform (2.8 and 2.7 fC), so
   d_pct there (4.42 % in the run of commit 87e92fc) may be high.
-- The gain bench refuses its run at ff_cold: after the single pulse the
-  ring's advance never reaches half its final step, because the ring gives
-  back its first answer to the pulse (section 3), so its five rows have no
-  figure (clean-clone CI run of commit fd81d8e).
-- The spo bench refuses two of eight samples at tt: sample 3's sweep
-  leaves a 6.5 ps gap at the retiming flip-flop's decision point, and
-  sample 5's sampling edge still drifts 0.026 UI over the window (same
-  run).
+- The spo bench refused two of eight samples at tt in the clean-clone CI
+  run of commit fd81d8e (a 6.5 ps gap at sample 3's decision point, a
+  0.026 UI drift on sample 5); in that of commit cb106c8, with Cx, all
+  eight were judged, the worst at 0.061 UI. Sample 3's gap was not looked
+  at again.
 - The model's ring curve is read on ckp and ckn after the clock buffer,
   not on the ring's stage nodes, so a ring that stopped at a sweep level
   could be read from residue there; the vco bench's ring_running row,
