@@ -351,8 +351,9 @@ SIGNOFF OPEN on both configurations; all four planted faults were caught.
 Its CPU time is under the 4-hour bound, about 1.77 hours on a 2-core
 machine, but its wall time misses the 30-minute aim: the loop bench alone
 took 611 to 666 CPU s a corner, the ripple bench 291 to 332 s, and each spo
-sample 174 to 212 s. Two single-thread runs of `make ripple-fine` shared
-the machine during its first 20 minutes. The commits after it change only
+sample 174 to 212 s. Two single-thread runs of `make ripple-fine` and the
+vco bench at the four crossings shared the machine during its first 18
+minutes. The commits after it change only
 the README, the datasheet, the design notes, doc/crossings.rst and the
 wording of signoff/pending.
 
